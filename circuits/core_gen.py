@@ -7,10 +7,10 @@ from pathlib import Path
 # Array size: units in Q4 and in Q1 (the large devices have 8 times as many)
 UNITS = 8
 
-# Resistor ratios to R3 from the typical-corner vtr search at UNITS = 8
+# Resistor ratios to R3: RT from the vtr search, R4 and R5 from the trip bench at typical, UNITS = 8
 RATIO_RT = 5.30
-RATIO_R4 = 16.73
-RATIO_R5 = 0.69
+RATIO_R4 = 16.07
+RATIO_R5 = 0.73
 
 # R3 sets the core current, I = VT ln8 / R3, about 1.0 uA at 140 C
 R3_OHM = 100e3

@@ -1,0 +1,51 @@
+# tomtrip: build, main job and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/tomtrip.toml
+BUILD := build
+
+.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff clean
+
+all: main
+
+# Generated netlist and the controller for Icarus
+netlists:
+	$(PYTHON) circuits/core_gen.py $(BUILD)/core.spice
+	cmp $(BUILD)/core.spice circuits/core.spice
+
+$(BUILD)/core.spice: | $(BUILD)
+$(BUILD):
+	mkdir -p $(BUILD)
+
+rtl: $(BUILD)/rtl/tomtrip_cal.vvp
+
+$(BUILD)/rtl/tomtrip_cal.vvp: rtl/tomtrip_cal.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# Whole circuit powering up and calibrating at typical, then its trip and release
+main: rtl netlists
+	$(SIGNOFF) sim $(CONFIG) startup --corner typical
+	$(SIGNOFF) sim $(CONFIG) trip --corner typical --samples 0 --at vdd=3.3
+	$(PYTHON) benches/codes.py
+
+test: rtl netlists
+	$(PYTHON) -m unittest discover -s tests
+	sh benches/logic.sh
+
+logic:
+	sh benches/logic.sh
+
+# Controller codes in the power-up run equal the operating-point calibration
+codes:
+	$(PYTHON) benches/codes.py
+
+vtr trim_step transfer:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
+
+signoff: rtl netlists
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,97 @@
+"""core_loop: runs the PTAT loop-gain deck at the sign-off corner and prints its phase margin."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import phase_margin  # noqa: E402
+
+TEMPLATE = Path(__file__).resolve().with_name("core_loop.sp.in")
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# The operating point must be the running state, not the zero-current one
+TAP_MINIMUM_V = 0.9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def spiceinit():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI_MODELS:
+        path = folder / name
+        if not path.exists():
+            raise BenchError(f"kit model {path} is missing")
+        lines.append(f"osdi {path}")
+    return "\n".join(lines) + "\n"
+
+
+def printed(log, name):
+    match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise BenchError(f"ngspice printed no {name}")
+    return float(match.group(1))
+
+
+def run():
+    folder = Path(environment("SIGNOFF_DIR"))
+    deck = TEMPLATE.read_text()
+    for key, value in (
+        ("@HEADER@", environment("SIGNOFF_HEADER")),
+        ("@NETLIST@", environment("SIGNOFF_NETLIST")),
+        ("@TEMP@", environment("SIGNOFF_TEMP")),
+        ("@VDD@", environment("SIGNOFF_VDD")),
+    ):
+        deck = deck.replace(key, value)
+    (folder / "core_loop.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(spiceinit())
+    result_path = folder / "loop_gain.txt"
+    if result_path.exists():
+        result_path.unlink()
+
+    completed = subprocess.run(
+        ["ngspice", "-b", "core_loop.sp"], cwd=folder, capture_output=True, text=True
+    )
+    log = completed.stdout + completed.stderr
+    (folder / "core_loop.log").write_text(log)
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode}")
+    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+    if errors:
+        raise BenchError("ngspice reported: " + errors[0])
+
+    tap = printed(log, "tap_v")
+    if tap < TAP_MINIMUM_V:
+        raise BenchError(f"operating point has tap at {tap:.3f} V, the core is not running")
+
+    margin, frequency, gain_db = phase_margin.phase_margin(*phase_margin.read_loop_gain(result_path))
+    print(f"tap_v = {tap:.4f}")
+    print(f"dc_loop_gain_db = {gain_db:.2f}")
+    print(f"unity_gain_khz = {frequency / 1e3:.3f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+
+def main():
+    try:
+        run()
+    except (BenchError, phase_margin.LoopGainError, OSError) as failure:
+        print(f"core_loop: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any design work, against the specification and the kit's model cards. Each finding below gives the failing case, its severity, the fix that went into the design and the test or run that covers it. Runs marked *corners work* belong to the closing of corners and mismatch and have not been run yet.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The ladder switch had its gate on cmp, so it conducted when hot. From 120 C the loop becomes negative feedback and OTP hovers, asserting 20 C early with no hysteresis. A bench that forces the switch does not see it.
+     - high
+     - The switch gate is cmp_b, the comparator's complement output.
+     - transfer bench (row function_typical). Closed-loop sweeps at slow_cold and fast_hot: corners work.
+   * - R2
+     - The mirror's threshold mismatch gives a ratio error that scales as gm/I, so a code found at 27 C leaves 38 to 65 % of the 140 C offset, and at -40 C up to 140 %.
+     - high
+     - The trim fingers swap with the mirror, so the half difference of the two searches excludes the mirror offset and cancels the pair and resistor offsets. MA, MB and the fingers are degenerated with rhigh.
+     - trip bench with 30 seeds at typical (row trip_sigma). Calibration at -40 and 160 C and the case with 2 mV delvto on MB: corners work.
+   * - R3
+     - The mismatch budget did not add up. A mirror-only calibration would need about 8,200 npn13G2 for 2 C.
+     - high
+     - The comparator pair and resistors are calibrated out. Core pair 9/sqrt(n4) C with n4 = 48, ratio resistors of 8000 um2, a degenerated ladder leg in the mirror array, an LSB of 0.3 %.
+     - 30-sample trip run at typical (row trip_sigma). Mismatch on one group at a time: corners work.
+   * - R4
+     - With the kit's npn13G2 near 70 nA a unit, Vtr is near 1.04 V and not 1.18 V, so the planned ratios trip near 85 C. Vtr also falls by VT ln16 when the arrays grow.
+     - high
+     - The core generator holds the ratios for its array size. R2/R1 = 5.3 gives a balance voltage of 1.18 V at 27 C (vtr bench), and R4/R3 = 16.07 with R5/R3 = 0.73 put trip and release at 140 and 120 C in the trip bench at typical.
+     - vtr bench (make vtr), trip bench after every array change.
+   * - R5
+     - With n4 = 3 n1 at equal currents, tap sat VT ln3 below Vtr, both searches ended at code 0, and done rose with nothing corrected.
+     - high
+     - Q4 and Q1 carry the same current per unit. A search that ends at 0 or 31 gives code 16 and cal_fault.
+     - logic bench cases with the offset beyond range in one and in both searches (row logic_bench). Mismatch run printing s, w and the rail codes: corners work.
+   * - R6
+     - Collector-to-substrate leakage of the 7n extra junctions of each large device acts as a mirror error that no calibration sees.
+     - high
+     - Every collector node carries the same junction count, and node A carries a dummy set for the core mirror's leakage.
+     - trip bench at typical. Trip at fast_hot with and without the dummies: corners work.
+   * - R7
+     - The threshold moves 18.6 VT per unit of mirror ratio, so the planned 1.6 % LSB was 4.2 K of trip.
+     - high
+     - Range from 18.6 VT per unit ratio, LSB near 0.3 %.
+     - trim_step bench (make trim_step), logic bench cases with odd differences of both signs.
+   * - R8
+     - At slow_cold a quarter-LSB overdrive gives wrong decisions within one period, and the plain mirror's finite gain turns the output stage's distance from balance into an offset that does not flip with the swap.
+     - high
+     - A second gain stage referred to the mirror balance voltage, and five cycles a bit. A quarter-step decision takes 13.8 us at slow_cold, and a balance 0.06 step from a code boundary took 25 us at typical, against the 60 us that five cycles leave.
+     - settle bench at every corner (row comparator_decision), startup bench (rows power_up, function_corners). We chose five cycles a bit (see Design failures).
+   * - R9
+     - DC-point time grows about as the square of the npn count, so the full arrays would overrun the run limit.
+     - high
+     - Time per point measured before sizing, about 50 points per trip run, a coarse transfer sweep, faults aimed at short benches.
+     - CPU time of the trip and transfer runs at the chosen size: corners work.
+   * - R10
+     - The comparator bases draw current from A in operation but sit on tap during calibration, which spreads trip by 3.2 C across the HBT corners.
+     - medium
+     - A base-current return into A from a copy of the current that the core loop delivers to tap.
+     - trip bench at slow_cold and fast_hot with and without the return: corners work.
+   * - R11
+     - At 27 C the comparator pair carries about 0.46 uA, not 0.1 uA.
+     - medium
+     - Current budget corrected to 3.4 uA. The whole circuit draws 3.9 uA from vdd at typical, 3.3 V and 27 C in an operating point.
+     - startup bench (row supply_current).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A die powered up between 120 and 140 C that never tripped can latch OTP high, because after calibration the ladder switch still follows the last search decision, which is taken near balance.
+     - high
+     - The ladder has a second switch on hold, shifted up to 3.3 V, so the switch is closed from reset until done and Apply settles against the 140 C threshold.
+     - power-up at 130 C at every corner (bench power_up_hot, row power_up_130c). At fast_hot the run enters Apply with cmp high and OTP still comes up low.
+   * - S2
+     - No row checked the code that the real calibration loop produces. One LSB moves trip by about 1.8 C at n1 = 8, so OTP reads right at -40, 27 and 160 C with any code, and a stuck controller passes at 160 C.
+     - high
+     - The startup bench counts as a wrong OTP any run without done, with hold left high, with cal_fault, with OTP falling before done, or with a final code more than 1 LSB from the operating-point calibration.
+     - startup bench (row function_corners), and five mismatch seeds at typical, of which seed 5 calibrates to code 7 (row power_up_mismatch).
+   * - S3
+     - Hot junction leakage can turn the start-up off before the core conducts, when the start-up senses a mirror copy of the current.
+     - high
+     - The start-up senses the tap voltage, which rises only with real core current, and not a mirror copy of the current. The case holds: with 40 extra junctions on Q4's collector and no start-up, the loop rests at zero while the mirror carries 0.59 uA of leakage.
+     - core_leakage bench at 160 C at every corner, with 384 junctions on each core collector as full arrays will have and 40 more on either side (rows core_leakage_startup, core_leakage_startup_q3, core_leakage_current). The real full arrays come with the corners work.
+
+Open findings
+-------------
+
+These were found while building the first cut and are not fixed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - Each search ends on the code below the balance, and the controller applies 16 + floor((s - w)/2), so the applied code sits half a step low on average. At n1 = 8 that is about 0.9 C of trip.
+     - medium
+     - Not fixed yet. A half-unit finger beside MA, switched on only while cal is high, would make both searches round to the nearest code.
+     - trip bench, 30 samples at typical (row trip_sigma).
+   * - O2
+     - Trip sigma after calibration is 7.4 C at n4 = n1 = 8, against 2 C. One sample of 30 ended its straight search at code 0 and raised cal_fault. Without it the spread is still near 5 C, above the plan's 3.4 C for this array size.
+     - high
+     - Not fixed yet. The arrays grow to n4 = 48 and n1 = 32, and the ladder leg of the PTAT mirror is not degenerated yet. We have not yet split the spread into its sources.
+     - trip bench, 30 samples at typical (row trip_sigma, listed in signoff/pending).

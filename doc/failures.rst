@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a design failure met while building the first cut at the typical corner: what failed, why, and what we changed.
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The controller's comparator input stepped twice on one crossing in the power-up run.
+     - The adc_bridge between cmp_logic and Icarus had an undefined band between its two thresholds, and a slow edge passed through it as two events.
+     - One threshold at half of vdd_logic for both levels.
+   * - OTP read low for the first microseconds of the power-up run.
+     - d_cosim outputs start at 0 until the first clock edge reaches the controller, so hold is low at first.
+     - The clock runs from t = 0, and the bench judges OTP only from 15 us, after reset has reached every flop.
+   * - The level shifter's falling output came before its input edge in its bench.
+     - Its input inverter was too weak for the cross-coupled pair, so the pair moved on coupling alone.
+     - We resized the input inverter.
+   * - The buffer drew 24.5 uA from vdd_logic with cmp held near 0.6 V.
+     - Both devices of the first 1.2 V inverter conduct when its input sits mid-rail.
+     - Not fixed. In the whole circuit cmp sits at a rail except while it switches. A Schmitt input is the planned fix.
+   * - The 1.2 V logic drew about 0.3 uA of leakage at 160 C.
+     - Low-voltage devices leak several hundred nanoamps at 160 C.
+     - Accepted for the first cut. The supply current limit counts only the 3.3 V rail at 27 C.
+   * - The first whole-circuit trip run tripped at 123 C and released at 104 C.
+     - R4/R3 = 16.73 came from the comparator's balance voltage alone. In the whole circuit node A rose 3 % above that estimate at 140 C, which we did not split into its parts (ladder leg copy, base-current return).
+     - R4/R3 = 16.07 and R5/R3 = 0.73, set by the trip bench at typical.
+   * - The trip search found the circuit still cold at 220 C.
+     - Above about 200 C the core loop collapses (tap falls from 1.26 V at 190 C to 0.78 V at 210 C) and the comparator reads cold. We have not traced the cause, which lies outside the specified range.
+     - The search runs from 60 to 190 C.
+   * - The power-up transient stopped with "timestep too small" within the first 15 us of the supply ramp.
+     - The nodes inside the start-up's chain of ten long PMOS floated and swung to about -8 V in the transient, and Newton failed there.
+     - A 38 fF capacitor from vdd on each chain node, so the nodes follow the ramp as the kick node does.
+   * - The trim range did not cover four sigma of the comparator's offset at n1 = 8 (reach 45.8 mV down and 40.7 mV up from code 16 at 140 C, against 52.2 mV).
+     - The trim reference diode had 21 units, so a trim unit carried I/336.
+     - A 12-unit diode, so a unit carries I/192. The step is now 3.46 mV at 27 C and 4.90 mV at 140 C, about 1.8 C of trip a code.
+   * - The trim_step bench ran over ten minutes.
+     - Each of its searches swept about 240 points, and a search by repeated operating points was slower still, because every operating point restarts gmin stepping.
+     - A refining sweep of 21 points a level. The bench now takes under two minutes.
+   * - The codes found in the power-up run differed by one from the operating-point codes at typical (straight 15 against 14, swapped 16 against 17).
+     - The balance lay 0.06 LSB from a code boundary, and the comparator took 25 us to decide there, longer than the one clock period that three cycles a bit leave before the controller samples.
+     - Five cycles a bit. Done now comes 64 cycles (1.28 ms) after reset release, inside the 2 ms limit.

@@ -1,0 +1,86 @@
+# tomtrip
+
+tomtrip is a thermal-shutdown IP for IHP SG13G2 power-management chips. Its output OTP rises when the die reaches 140 C and falls again at 120 C, and the analog part draws under 10 uA from the 3.3 V rail. A PTAT current develops a voltage at node A, and a bandgap comparator, an 8:1 npn13G2 pair that is its own reference, flips when node A crosses its threshold. The comparator's complement output closes a switch across R5 while the die is cool, so node A jumps up once the comparator has flipped and the circuit holds its state until the die cools by about 20 C.
+
+A small SystemVerilog controller calibrates the comparator at every power-up. It moves the comparator's bases to a tap of the PTAT core that sits on the comparator's threshold at any temperature, searches the trim code once with the comparator mirror straight and once swapped, and applies half the difference of the two codes. OTP is held high until the calibration is done.
+
+## Block diagram
+
+```
+ vdd (3.3 V)                                                        vdd_logic (1.2 V)
+ startup --> ptat (mirrors, cascodes, loop, Cc) --I--> ladder (R5 switch) --> A
+                 |   core: Q3:Q4 8:1, R3, RT, R4, R5, dummies
+                 +-- tap --------------------------------+
+                 +-- vcas, trim and base-current references
+                                     comparator: mux A or tap, core Q1:Q2 8:1, R1, R2,
+                                     MA/MB, swap, trim fingers, gain stages --> cmp, cmp_b
+                                                     |                 |
+                                       ladder switch (cmp_b, hold)    buffer --> otp, cmp_logic (1.2 V)
+ level_up x8 <-- trim<4:0>, swap, cal, hold (1.2 V) <-- tomtrip_cal <-- cmp_logic, clk 50 kHz, rst_n
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+Two commands do all the set-up and checking on a machine with the tools below.
+
+| Command | What it does |
+|---|---|
+| `make` | The main job. The whole circuit powers up from a 10 us ramp and calibrates with the controller in the loop at the typical corner, then its trip and release are found at 3.3 V, and the controller's codes in the power-up run are compared with the operating-point calibration. |
+| `make test` | The unit tests of our own measurement scripts, the controller's self-checking bench and its reset test. |
+
+Other targets are `make vtr` (comparator balance voltage over temperature), `make trim_step` (threshold step per trim code), `make transfer` (closed-loop sweep up and down) and `make signoff` (the whole sign-off run, as CI runs it).
+
+### Required tools
+
+| Tool | Use |
+|---|---|
+| signoff | The project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending. |
+| ngspice with libngspice and its code models | Every bench. The trip, transfer and power-up benches drive libngspice from Python. |
+| Icarus Verilog (iverilog, vvp) | The controller's benches, and the controller in the power-up run through d_cosim. |
+| Python 3 | Benches and tests, standard library only. |
+| IHP SG13G2 kit under $PDK_ROOT | Device models for ngspice. |
+
+.ci/run installs what is missing from Debian packages, builds the controller and the generated netlist, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+
+## Ports
+
+| Port | Direction | Rail | Function |
+|---|---|---|---|
+| vdd | supply | 3.3 V | Analog supply, 3.0 to 3.6 V |
+| vdd_logic | supply | 1.2 V | Controller and output supply |
+| vss | supply | 0 V | Ground |
+| otp | output | 1.2 V | Over-temperature, high when hot or while calibrating |
+| cmp_logic | output | 1.2 V | Comparator decision for the controller |
+| trim0 to trim4, swap, cal, hold | input | 1.2 V | From tomtrip_cal |
+
+The controller rtl/tomtrip_cal.sv takes clk (50 kHz), rst_n and cmp_logic, and drives trim[4:0], swap, cal, hold, done and cal_fault. It also brings out the two search results s[4:0] and w[4:0] for test.
+
+| Step | Clock cycles | Outputs |
+|---|---|---|
+| Reset and wait for the core | 8 after reset release | trim 16, swap 0, cal 1, hold 1 |
+| Straight search, bit 4 to bit 0 | 5 a bit | trial bit set, kept when the comparator reads hot |
+| Swap and settle | 2 | swap 1, trim 16 |
+| Swapped search | 5 a bit | kept when the comparator reads cold |
+| Apply and settle | 4 | trim 16 + (s - w)/2, swap 0, cal 0 |
+| Done | for ever | hold 0, done 1 |
+
+A search that ends at code 0 or 31 is not trusted. The controller then applies code 16, raises cal_fault and still releases OTP. Done rises 64 cycles (1.28 ms) after reset release. A trial code is decided three clock periods after it is applied, after the comparator has settled and the two-flop synchroniser has passed its decision.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit a cell. core.spice is typed out by core_gen.py, and tomtrip.spice is the top level |
+| rtl/ | tomtrip_cal.sv, the calibration controller |
+| benches/ | ngspice decks and the Python command benches that signoff runs |
+| tests/ | Unit tests of the benches' measurements, the controller's benches (tests/logic), test inputs (tests/cases) |
+| signoff/ | The sign-off configuration, the specification's limits and the pending list |
+| doc/ | The design review with its tests, and the design failures met on the way |
+
+## Status
+
+This is the first cut at the typical corner with n4 = n1 = 8 units. The drawn core, the real-number model, the controller's place and route flow and the planted faults are not built yet. Each of them, and every row that is not met, stands in signoff/pending with its best figure.
