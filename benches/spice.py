@@ -6,7 +6,8 @@ import os
 from pathlib import Path
 
 LIBRARY_CANDIDATES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
-RETRY_NUDGES_C = (0.0, 1e-3, -1e-3)
+APPROACH_C = 1.0
+APPROACH_STEPS = 20
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -91,12 +92,19 @@ class Session:
             raise SpiceError(f"'{text}': " + "; ".join(self.errors[-5:]))
 
     def operating_point(self, temperature):
-        # Gmin stepping fails now and then on one temperature and converges a millikelvin
-        # away, so we retry there before giving up. The searches stop at 50 mK.
-        for nudge in RETRY_NUDGES_C:
-            self.command(f"option temp={temperature + nudge}")
+        # Near the comparator's balance gmin stepping fails now and then. We then walk into the
+        # point with a temperature sweep from 1 C either side, which starts each step from the last.
+        self.command(f"option temp={temperature}")
+        try:
+            self.command("op")
+            return
+        except SpiceError as error:
+            failure = error
+        for start in (temperature - APPROACH_C, temperature + APPROACH_C):
+            step = (temperature - start) / APPROACH_STEPS
             try:
-                self.command("op")
+                self.command(f"option temp={start}")
+                self.command(f"dc temp {start} {temperature} {step}")
                 return
             except SpiceError as error:
                 failure = error

@@ -119,7 +119,7 @@ These were found while building the first cut and are not fixed yet.
      - Not fixed yet. A half-unit finger beside MA, switched on only while cal is high, would make both searches round to the nearest code.
      - trip bench, 30 samples at typical (row trip_sigma).
    * - O2
-     - Trip sigma after calibration is 7.4 C at n4 = n1 = 8, against 2 C. One sample of 30 ended its straight search at code 0 and raised cal_fault. Without it the spread is still near 5 C, above the plan's 3.4 C for this array size.
+     - Trip sigma after calibration is 4.9 C over 30 seeds at n4 = n1 = 8 (13.0 C before calibration), against 2 C and above the plan's 3.4 C for this array size. In an earlier draw one seed of 30 ended its straight search at code 0 and raised cal_fault, which took the sigma to 7.4 C, so the trim range is also short of the spread.
      - high
      - Not fixed yet. The arrays grow to n4 = 48 and n1 = 32, and the ladder leg of the PTAT mirror is not degenerated yet. We have not yet split the spread into its sources.
      - trip bench, 30 samples at typical (row trip_sigma, listed in signoff/pending).
