@@ -6,8 +6,8 @@ import os
 from pathlib import Path
 
 LIBRARY_CANDIDATES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
-APPROACH_C = 1.0
-APPROACH_STEPS = 20
+GMIN_DEFAULT = 1e-12
+RETRIES = ((0.0, GMIN_DEFAULT), (0.0, 1e-13), (1e-3, 1e-14), (-1e-3, 1e-13))
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -92,22 +92,20 @@ class Session:
             raise SpiceError(f"'{text}': " + "; ".join(self.errors[-5:]))
 
     def operating_point(self, temperature):
-        # Near the comparator's balance gmin stepping fails now and then. We then walk into the
-        # point with a temperature sweep from 1 C either side, which starts each step from the last.
-        self.command(f"option temp={temperature}")
-        try:
-            self.command("op")
-            return
-        except SpiceError as error:
-            failure = error
-        for start in (temperature - APPROACH_C, temperature + APPROACH_C):
-            step = (temperature - start) / APPROACH_STEPS
+        # Near the comparator's balance gmin stepping fails now and then, and which point fails
+        # depends on the stepping. We then retry with a smaller gmin, and a millikelvin away,
+        # before giving up. The searches stop at 50 mK.
+        failure = None
+        for nudge, gmin in RETRIES:
+            self.command(f"option temp={temperature + nudge} gmin={gmin}")
             try:
-                self.command(f"option temp={start}")
-                self.command(f"dc temp {start} {temperature} {step}")
+                self.command("op")
                 return
             except SpiceError as error:
                 failure = error
+            finally:
+                if gmin != GMIN_DEFAULT:
+                    self.command(f"option gmin={GMIN_DEFAULT}")
         raise failure
 
     def voltage(self, node):

@@ -60,9 +60,8 @@ def bench_deck(environment, held):
     lines.append("cotp otp 0 100f")
     lines.append("ccmp_logic cmp_logic 0 5f")
 
-    # Direct Newton never converges from zero here, so go straight to gmin stepping. A 1 Tohm
-    # shunt on every node (3 pA, a thousandth of a trim step) lets the hot points converge.
-    lines.append(".option noopiter rshunt=1e12")
+    # Direct Newton never converges from zero here, so go straight to gmin stepping
+    lines.append(".option noopiter")
     return lines
 
 

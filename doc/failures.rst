@@ -44,3 +44,6 @@ Each entry is a design failure met while building the first cut at the typical c
    * - The codes found in the power-up run differed by one from the operating-point codes at typical (straight 15 against 14, swapped 16 against 17).
      - The balance lay 0.06 LSB from a code boundary, and the comparator took 25 us to decide there, longer than the one clock period that three cycles a bit leave before the controller samples.
      - Five cycles a bit. Done now comes 64 cycles (1.28 ms) after reset release, inside the 2 ms limit.
+   * - Trip runs stopped now and then on an operating point that would not converge, near the comparator's balance (one run in 39 in CI).
+     - Dynamic and true gmin stepping both fail at a few isolated temperatures, and which ones depends on the stepping path. A 1 Tohm shunt on every node moved the failures to other points without removing them, and a sweep that walks into the point failed at its own first point.
+     - The bench retries a failed operating point with gmin lowered from 1e-12 to 1e-13, then a millikelvin either side. The bisection stops at 50 mK, so the nudge does not move a result.
