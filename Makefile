@@ -9,15 +9,15 @@ BUILD := build
 
 all: main
 
-# Generated netlist and the controller for Icarus
-netlists:
+# Committed core netlist equals its generator's output
+netlists: | $(BUILD)
 	$(PYTHON) circuits/core_gen.py $(BUILD)/core.spice
 	cmp $(BUILD)/core.spice circuits/core.spice
 
-$(BUILD)/core.spice: | $(BUILD)
 $(BUILD):
 	mkdir -p $(BUILD)
 
+# Controller compiled by Icarus, as a build check. The benches compile their own copies.
 rtl: $(BUILD)/rtl/tomtrip_cal.vvp
 
 $(BUILD)/rtl/tomtrip_cal.vvp: rtl/tomtrip_cal.sv

@@ -19,18 +19,9 @@ RESET_RELEASE_S = 30e-6
 # Past the 2 ms limit, so a late valid OTP still gives a figure and leaves time for the idle current
 STOP_S = 2.2e-3
 PRINT_STEP_S = 0.5e-6
-# Solver settings, tried in order while ngspice stops with a timestep too small in the ramp.
-# The start-up cell's pull-up chain has nodes that Newton drives to -8 V there, and which setting
-# gets past them changes with the netlist and the temperature. A 500 ns largest step is 1/40 of
-# the clock period; the clock edges and the controller's events add their own breakpoints. At
-# typical the first three settings gave the same codes, valid time and current to four digits.
-ATTEMPTS = (
-    ("gear_500ns", "", 0.5e-6),
-    ("trap_500ns", "method=trap", 0.5e-6),
-    ("gear_500ns_reltol_1e-5", "reltol=1e-5", 0.5e-6),
-    ("gear_100ns", "", 0.1e-6),
-)
-STOPPED = "Timestep too small"
+# A 500 ns largest step is 1/40 of the clock period. The clock edges and the controller's events
+# add their own breakpoints.
+MAX_STEP_S = 0.5e-6
 # The last time point may fall a rounding short of the stop time
 END_S = STOP_S - 1e-6
 TRIP_C = 140.0
@@ -39,7 +30,7 @@ MEASURED = ("done_time", "otp_end", "hold_end", "done_end", "fault_end", "otp_lo
             "code_end", "straight_end", "swapped_end", "idd_average", "apply_time", "cmp_at_apply")
 
 
-def power_up_deck(environment, temperature, vvp, solver, max_step):
+def power_up_deck(environment, temperature, vvp):
     vdd = float(environment["SIGNOFF_VDD"])
     logic = float(environment["SIGNOFF_VDD_LOGIC"])
     half = 0.5 * logic
@@ -95,15 +86,14 @@ bcode code 0 v = (16*v(trim4_c) + 8*v(trim3_c) + 4*v(trim2_c) + 2*v(trim1_c) + v
 bstraight straight 0 v = (16*v(s4_c) + 8*v(s3_c) + 4*v(s2_c) + 2*v(s1_c) + v(s0_c)) / {logic}
 bswapped swapped 0 v = (16*v(w4_c) + 8*v(w3_c) + 4*v(w2_c) + 2*v(w1_c) + v(w0_c)) / {logic}
 
-* A 1 Tohm shunt on every node, without which the typical run stops earlier in the ramp
-* (at 3.7 us with the first setting). It adds about 3 pA to the supply current.
-.option rshunt=1e12 {solver}
+* A 1 Tohm shunt on every node eases convergence in the ramp. It adds about 3 pA to the supply current.
+.option rshunt=1e12
 
 .control
 set num_threads=1
 option temp={temperature}
 save v(otp) v(done_c) v(hold_c) v(cal_c) v(cal_fault_c) v(cmp_logic) v(code) v(straight) v(swapped) i(vvdd)
-tran {PRINT_STEP_S} {STOP_S} 0 {max_step}
+tran {PRINT_STEP_S} {STOP_S} 0 {MAX_STEP_S}
 meas tran done_time when v(done_c)={half} rise=1
 meas tran otp_end find v(otp) at={END_S}
 meas tran hold_end find v(hold_c) at={END_S}
@@ -123,30 +113,16 @@ meas tran idd_average avg i(vvdd) from=$&after_done to={END_S}
 """
 
 
-def stop_time(output):
-    """Time at which ngspice gave up with a timestep too small."""
-    found = re.search(STOPPED + r"; time = ([-+0-9.eE]+)", output)
-    if not found:
-        raise spice.SpiceError("ngspice stopped without saying when")
-    return float(found.group(1))
-
-
 def run_power_up(environment, temperature, vvp, folder):
-    """ngspice output of the first run that reaches the stop time, and the settings it used."""
-    for label, solver, max_step in ATTEMPTS:
-        name = f"power_up_{label}"
-        deck = folder / f"{name}.sp"
-        deck.write_text(power_up_deck(environment, temperature, vvp, solver, max_step))
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             env=dict(environment, PDK="ihp-sg13g2"))
-        output = run.stdout + run.stderr
-        (folder / f"{name}.log").write_text(output)
-        if run.returncode == 0:
-            return run.stdout, label
-        if STOPPED not in output:
-            raise spice.SpiceError(f"ngspice exited with {run.returncode}, see {name}.log")
-        print(f"note: run {label} stopped at {stop_time(output) * 1e6:.2f} us, see {name}.log", file=sys.stderr)
-    raise spice.SpiceError("every solver setting stopped with a timestep too small")
+    """ngspice output of the power-up run."""
+    deck = folder / "power_up.sp"
+    deck.write_text(power_up_deck(environment, temperature, vvp))
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                         env=dict(environment, PDK="ihp-sg13g2"))
+    (folder / "power_up.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise spice.SpiceError(f"ngspice exited with {run.returncode}, see power_up.log")
+    return run.stdout
 
 
 def read_figures(text):
@@ -204,7 +180,7 @@ def main(arguments=None):
         subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "tomtrip_cal.sv")], check=True)
         kit_init = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         (folder / ".spiceinit").write_text(kit_init.read_text())
-        output, solver = run_power_up(environment, temperature, vvp, folder)
+        output = run_power_up(environment, temperature, vvp, folder)
         figures, wrong = judge(read_figures(output), temperature, logic, reference_code)
     except (spice.SpiceError, calibration.SearchError, subprocess.CalledProcessError, KeyError, ValueError) as error:
         print(f"power-up bench failed: {error}", file=sys.stderr)
@@ -214,7 +190,6 @@ def main(arguments=None):
     print(f"reference_code = {reference_code}")
     print(f"reference_straight = {straight}")
     print(f"reference_swapped = {swapped}")
-    print(f"solver: {solver}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -7,9 +7,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import spice  # noqa: E402
-from startup import judge, read_figures, stop_time  # noqa: E402
+from startup import judge, read_figures  # noqa: E402
 
-CASES = Path(__file__).resolve().parent / "cases"
 
 GOOD_COLD = {
     "done_time": 0.93e-3, "otp_end": 0.0, "hold_end": 0.0, "done_end": 1.2, "fault_end": 0.0,
@@ -71,16 +70,6 @@ class ReadFiguresTest(unittest.TestCase):
     def test_garbled_output_fails(self):
         with self.assertRaises(spice.SpiceError):
             read_figures("done_time = failed\n")
-
-
-class StopTimeTest(unittest.TestCase):
-    def test_reads_the_stop_time(self):
-        text = (CASES / "power_up_stopped.log").read_text()
-        self.assertAlmostEqual(stop_time(text) * 1e6, 8.01209)
-
-    def test_stop_without_a_time_fails(self):
-        with self.assertRaises(spice.SpiceError):
-            stop_time("doAnalyses: TRAN:  Timestep too small; trouble with xdut\n")
 
 
 if __name__ == "__main__":

@@ -9,22 +9,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import calibration  # noqa: E402
+from test_calibration import comparator  # noqa: E402
 
 CASE = re.compile(
     r"^case (\d+): distance (\S+) mirror (\S+) gives s (\d+) w (\d+) code (\d+) fault ([01])$"
 )
 CASES_RUN = re.compile(r"^cases run: (\d+)$")
-
-
-def comparator(distance, mirror):
-    def decide(code, swapped):
-        if swapped:
-            return code > 16 - distance - mirror
-        return code < 16 + distance - mirror
-
-    return decide
 
 
 def parse_cases(text):
