@@ -61,7 +61,9 @@ creset rst_n 0 10f
 * One threshold and no undefined band, so Icarus never sees x between two levels
 .model to_logic adc_bridge in_low={half} in_high={half} rise_delay=2n fall_delay=2n
 abridge_in [clk rst_n cmp_logic] [clk_d rst_n_d cmp_logic_d] to_logic
-.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
+* ngspice lowercases the deck, so the controller image is named relative to the run folder,
+* which is ngspice's working directory.
+.model controller d_cosim simulation="ivlng" sim_args=["{vvp.name}"] delay=1n
 acontroller [clk_d rst_n_d cmp_logic_d] [{digital}] controller
 .model to_analog dac_bridge out_low=0 out_high={logic} out_undef={half} t_rise=100n t_fall=100n
 abridge_out [{digital}] [{analog}] to_analog

@@ -47,3 +47,6 @@ Each entry is a design failure met while building the first cut at the typical c
    * - Trip runs stopped now and then on an operating point that would not converge, near the comparator's balance (one run in 39 in CI).
      - Dynamic and true gmin stepping both fail at a few isolated temperatures, and which ones depends on the stepping path. A 1 Tohm shunt on every node moved the failures to other points without removing them, and a sweep that walks into the point failed at its own first point.
      - The bench retries a failed operating point with gmin lowered from 1e-12 to 1e-13, then a millikelvin either side. The bisection stops at 50 mK, so the nudge does not move a result.
+   * - Every power-up run failed in a clone whose folder name held capital letters. The controller never ran, and the measures found no done.
+     - ngspice lowercases the deck, also inside d_cosim's quoted arguments, so the absolute path of the controller image pointed nowhere.
+     - The deck names the image relative to its run folder, which is ngspice's working directory.
