@@ -4,7 +4,7 @@
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * Core with the comparator pair on tap, as during calibration
-xcore vdd 0 tap inp a mid c1 c2 c3 c4 g da db core
+xcore vdd 0 tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
 rinp inp tap 1k
 
 * Comparator collectors through their cascodes into the comparator mirror, both sides diode-connected
@@ -14,7 +14,7 @@ vda da g 0
 vdb db g 0
 
 * Loop and start-up, with probes on the Q4 collector and the start-up's pull-down
-xptat vdd 0 tap c3 c4p pg a a itrim ibias vcas ptat
+xptat vdd 0 tap c3 c4p pg s1 s2 s3 a a itrim ibias vcas ptat
 vc4 c4p c4 0
 xstartup vdd 0 pgs tap startup
 vpg pgs pg 0
@@ -23,27 +23,9 @@ vpg pgs pg 0
 xntrim itrim itrim 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
 xnbias ibias ibias 0 0 sg13_hv_nmos w=2u l=4u ng=1 as=1p ad=1p ps=5u pd=5u
 
-* R3 replica, same segments as the core's R3, across the same drop
-vr3 r3top 0 dc 53.76m
-xr3_0 r3top r3_1 0 rhigh w=2u l=48.039u b=0
-xr3_1 r3_1 r3_2 0 rhigh w=2u l=48.039u b=0
-xr3_2 r3_2 0 0 rhigh w=2u l=48.039u b=0
-
-* RT replica, same segments as the core's RT
-vrt rttop 0 dc 0.5
-xrt_0 rttop rt_1 0 rhigh w=2u l=58.756u b=0
-xrt_1 rt_1 rt_2 0 rhigh w=2u l=58.756u b=0
-xrt_2 rt_2 rt_3 0 rhigh w=2u l=58.756u b=0
-xrt_3 rt_3 rt_4 0 rhigh w=2u l=58.756u b=0
-xrt_4 rt_4 rt_5 0 rhigh w=2u l=58.756u b=0
-xrt_5 rt_5 rt_6 0 rhigh w=2u l=58.756u b=0
-xrt_6 rt_6 rt_7 0 rhigh w=2u l=58.756u b=0
-xrt_7 rt_7 rt_8 0 rhigh w=2u l=58.756u b=0
-xrt_8 rt_8 rt_9 0 rhigh w=2u l=58.756u b=0
-xrt_9 rt_9 rt_10 0 rhigh w=2u l=58.756u b=0
-xrt_10 rt_10 rt_11 0 rhigh w=2u l=58.756u b=0
-xrt_11 rt_11 rt_12 0 rhigh w=2u l=58.756u b=0
-xrt_12 rt_12 0 0 rhigh w=2u l=58.756u b=0
+* One unit segment of the ratio resistors: R3 is 2 units and RT 11, all from the same unit
+vunit unittop 0 dc 0.1
+xunit unittop 0 0 rhigh w=3u l=69.6u b=0
 
 * Thermal voltage at the run temperature
 bvt vt 0 v=8.617333e-5*(temper+273.15)
@@ -54,7 +36,7 @@ tran 20n 200u
 let last = length(time) - 1
 
 * Core current per side from the common emitter, free of collector leakage
-let rt = 0.5 / abs(i(vrt)[last])
+let rt = 11 * 0.1 / abs(i(vunit)[last])
 let icore = v(xcore.ecore) / (2 * rt)
 let ifinal = icore[last]
 let band = abs(icore / ifinal - 1)
@@ -65,7 +47,7 @@ let settle_us = tout * 1e6
 let residual_pct = 100 * abs(i(vpg)[last]) / ifinal
 
 * Against VT ln8 / R3
-let r3 = 53.76m / abs(i(vr3)[last])
+let r3 = 2 * 0.1 / abs(i(vunit)[last])
 let iideal = v(vt)[last] * ln(8) / r3
 let current_error_pct = 100 * (ifinal / iideal - 1)
 let core_current_ua = ifinal * 1e6

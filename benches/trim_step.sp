@@ -1,7 +1,10 @@
 * trim_step: comparator threshold step per trim code at 27 and 140 C, straight and swapped, and the trim range
 
 * Core with its PTAT pair held by sources, comparator reading A
-xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db core
+xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg legs legs legs core
+* PTAT legs of the core held off
+vpg pg 0 {vdd}
+vlegs legs 0 {vdd}
 xcomparator vdd vss a tap inp c1 c2 g da db cal swap trim0 trim1 trim2 trim3 trim4
 + vcas itrim ibias cmp cmp_b comparator
 

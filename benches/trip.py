@@ -12,8 +12,8 @@ import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "swap", "cal", "hold")
-SEARCH_LOW_C = 60.0
-SEARCH_HIGH_C = 190.0
+SEARCH_LOW_C = 80.0
+SEARCH_HIGH_C = 175.0
 SEARCH_TOLERANCE_C = 0.05
 
 

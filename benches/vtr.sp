@@ -1,7 +1,10 @@
 * vtr: comparator threshold at code 16, straight, from -40 to 160 C
 
 * Core with its PTAT pair held by sources, comparator reading A
-xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db core
+xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg legs legs legs core
+* PTAT legs of the core held off
+vpg pg 0 {vdd}
+vlegs legs 0 {vdd}
 xcomparator vdd vss a tap inp c1 c2 g da db cal swap trim0 trim1 trim2 trim3 trim4
 + vcas itrim ibias cmp cmp_b comparator
 

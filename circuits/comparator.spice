@@ -41,6 +41,12 @@ xbit2_sw f2 trim_b2 db vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.
 xbit3_sw f3 trim_b3 db vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbit4_sw f4 trim_b4 db vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* A quarter unit into the diode node while calibrating. Both searches end on the code below
+* their balance, and this moves the straight balance up and the swapped one down by a quarter
+* step, so 16 + (s - w)/2 is centred on the pair's offset instead of a quarter step below it.
+xquarter fq tref vdd vdd sg13_hv_pmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xquarter_sw fq cal_b g vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Bleed, one unit out of the diode node, so a starved pair reads cool
 xbleed_src bleed tref vdd vdd sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbleed_diode bleed bleed vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

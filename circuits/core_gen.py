@@ -1,32 +1,34 @@
 #!/usr/bin/env python3
-"""Types out circuits/core.spice, the matched array of both 8:1 pairs, their resistors and the comparator mirror."""
+"""Types out circuits/core.spice, the matched array of both 8:1 pairs, their resistors and the matched PMOS legs."""
 
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-# Array size: units in Q4 and in Q1 (the large devices have 8 times as many)
-UNITS = 8
+# Array sizes: units in Q4 (n4) and in Q1 (n1). The large devices have 8 times as many.
+CORE_UNITS = 48
+COMPARATOR_UNITS = 16
 
-# Resistor ratios to R3: RT from the vtr search, R4 and R5 from the trip bench at typical, UNITS = 8
-RATIO_RT = 5.30
-RATIO_R4 = 16.07
-RATIO_R5 = 0.73
+# Ratio resistors, all rhigh, built from one unit segment so that their ratios hold at every corner.
+# R3 sets the core current, I = VT ln8 / R3.
+RATIO_UNIT_W_UM = 3.0
+RATIO_UNIT_L_UM = 69.6
+R3_STRINGS, R3_SEGMENTS = 3, 6
+RT_STRINGS, RT_SEGMENTS = 2, 22
+R4_SEGMENTS, R4_TAIL = 63, 0.42
+R5_SEGMENTS, R5_TAIL = 3, 0.0
 
-# R3 sets the core current, I = VT ln8 / R3, about 1.0 uA at 140 C
-R3_OHM = 100e3
+# The comparator's R1 and R2 are calibrated out, so they use a narrow unit of the same resistance
+COMPARATOR_UNIT_W_UM = 1.0
+COMPARATOR_UNIT_L_UM = 22.6
 
-# rhigh geometry: sheet resistance, width and the longest segment we draw
-RHIGH_OHM_PER_SQUARE = 1360.0
-RHIGH_WIDTH_UM = 2.0
-RHIGH_SEGMENT_MAX_UM = 60.0
+# Matched PMOS legs: one unit is W/L = 40/20 with an rppd source resistor of about 0.2 V at 140 C
+PMOS_UNIT_W_UM = 40.0
+PMOS_UNIT_L_UM = 20.0
+PTAT_DEGENERATION = (10, 1.0, 98.5)
+MIRROR_DEGENERATION = (15, 1.0, 98.7)
 
-# Comparator mirror MA/MB and their rhigh source degeneration
-MIRROR_W_UM = 2.0
-MIRROR_L_UM = 4.0
-MIRROR_DEGENERATION_OHM = 300e3
-
-# Junction estimate for the mirror devices: 0.5 um of diffusion beside the gate
+# Junction estimate for the PMOS units: 0.5 um of diffusion beside the gate
 DIFFUSION_UM = 0.5
 
 
@@ -42,13 +44,19 @@ class Bipolar:
 
 @dataclass
 class Resistor:
-    """rhigh segments in series from node_a to node_b, each of the same width and length."""
+    """strings in parallel from node_a to node_b, each of segments equal units in series.
+
+    A single string may end in a tail, a shorter segment of tail units of length that trims the ratio.
+    """
     name: str
     node_a: str
     node_b: str
+    strings: int
     segments: int
     width_um: float
     length_um: float
+    model: str = "rhigh"
+    tail: float = 0.0
 
 
 @dataclass
@@ -69,66 +77,84 @@ class Section:
     devices: list
 
 
-def rhigh(name, node_a, node_b, ohms):
-    """Series rhigh segments of equal length that add up to ohms."""
-    width_effective = RHIGH_WIDTH_UM - 0.04
-    total_um = ohms / RHIGH_OHM_PER_SQUARE * width_effective
-    count = max(1, int(-(-total_um // RHIGH_SEGMENT_MAX_UM)))
-    return Resistor(name, node_a, node_b, count, RHIGH_WIDTH_UM, round(total_um / count, 3))
+def ratio_resistor(name, node_a, node_b, strings, segments, tail=0.0):
+    return Resistor(name, node_a, node_b, strings, segments, RATIO_UNIT_W_UM, RATIO_UNIT_L_UM, tail=tail)
 
 
-def design(units):
+def pmos_leg(name, drain, gate, degeneration):
+    """One matched PMOS unit with its rppd source resistor from vdd."""
+    segments, width, length = degeneration
+    source = f"s{name}"
+    return [
+        Mos(name, drain, gate, source, PMOS_UNIT_W_UM, PMOS_UNIT_L_UM),
+        Resistor(f"rs{name}", "vdd", source, 1, segments, width, length, model="rppd"),
+    ]
+
+
+def design(core_units=CORE_UNITS, comparator_units=COMPARATOR_UNITS):
     """The core as sections of devices, in netlist order. The layout script draws the same records."""
-    large = 8 * units
+    n4, n1 = core_units, comparator_units
     return [
         Section(
-            [f"PTAT core pair: Q3 ({large} units, R3) and Q4 ({units} units), common RT"],
+            [f"PTAT core pair: Q3 ({8 * n4} units, R3) and Q4 ({n4} units), common RT",
+             "Q4's collector dummies give both collector nodes the same junction count."],
             [
-                Bipolar("q3", "c3", "tap", "e3", large),
-                Bipolar("q4", "c4", "tap", "ecore", units),
+                Bipolar("q3", "c3", "tap", "e3", 8 * n4),
+                Bipolar("q4", "c4", "tap", "ecore", n4),
+                Bipolar("q4d", "c4", "vss", "vss", 7 * n4),
+                ratio_resistor("r3", "e3", "ecore", R3_STRINGS, R3_SEGMENTS),
+                ratio_resistor("rt", "ecore", "vss", RT_STRINGS, RT_SEGMENTS),
             ],
         ),
         Section(
-            ["Q4 collector dummies, so both collector nodes carry the same junction count"],
+            ["", f"Comparator pair: Q2 ({8 * n1} units, R1) and Q1 ({n1} units), common R2",
+             "Q1 runs at Q4's current per unit, so R1 = R3 n4/n1 and R2 = RT n4/n1."],
             [
-                Bipolar("q4d", "c4", "vss", "vss", large - units),
-                rhigh("r3", "e3", "ecore", R3_OHM),
-                rhigh("rt", "ecore", "vss", R3_OHM * RATIO_RT),
+                Bipolar("q2", "c2", "inp", "e2", 8 * n1),
+                Bipolar("q1", "c1", "inp", "ecmp", n1),
+                Bipolar("q1d", "c1", "vss", "vss", 7 * n1),
+                Resistor("r1", "e2", "ecmp", 1, R3_SEGMENTS * n4 // (R3_STRINGS * n1),
+                         COMPARATOR_UNIT_W_UM, COMPARATOR_UNIT_L_UM),
+                Resistor("r2", "ecmp", "vss", 1, RT_SEGMENTS * n4 // (RT_STRINGS * n1),
+                         COMPARATOR_UNIT_W_UM, COMPARATOR_UNIT_L_UM),
             ],
         ),
         Section(
-            ["", f"Comparator pair: Q2 ({large} units, R1) and Q1 ({units} units), common R2"],
+            ["", "Ladder R4 and R5 carry I/2, and A's dummies take half the core collector's leakage back out"],
             [
-                Bipolar("q2", "c2", "inp", "e2", large),
-                Bipolar("q1", "c1", "inp", "ecmp", units),
+                ratio_resistor("r4", "a", "mid", 1, R4_SEGMENTS, tail=R4_TAIL),
+                ratio_resistor("r5", "mid", "vss", 1, R5_SEGMENTS, tail=R5_TAIL),
+                Bipolar("qad", "a", "vss", "vss", 4 * n4),
             ],
         ),
         Section(
-            ["Q1 collector dummies"],
-            [
-                Bipolar("q1d", "c1", "vss", "vss", large - units),
-                rhigh("r1", "e2", "ecmp", R3_OHM),
-                rhigh("r2", "ecmp", "vss", R3_OHM * RATIO_RT),
-            ],
-        ),
-        Section(
-            ["", "Ladder R4 and R5, and the dummies that take the core mirror's leakage back out of A"],
-            [
-                rhigh("r4", "a", "mid", R3_OHM * RATIO_R4),
-                rhigh("r5", "mid", "vss", R3_OHM * RATIO_R5),
-                Bipolar("qad", "a", "vss", "vss", large),
-            ],
+            ["", "PTAT mirror: two units on each core collector, one on the ladder (I/2)"],
+            pmos_leg("m1a", "s1", "pg", PTAT_DEGENERATION)
+            + pmos_leg("m1b", "s1", "pg", PTAT_DEGENERATION)
+            + pmos_leg("m2a", "s2", "pg", PTAT_DEGENERATION)
+            + pmos_leg("m2b", "s2", "pg", PTAT_DEGENERATION)
+            + pmos_leg("m3", "s3", "pg", PTAT_DEGENERATION),
         ),
         Section(
             ["", "Comparator mirror, degenerated so that its ratio is a resistor ratio"],
-            [
-                Mos("ma", "da", "g", "sa", MIRROR_W_UM, MIRROR_L_UM),
-                rhigh("ra", "vdd", "sa", MIRROR_DEGENERATION_OHM),
-                Mos("mb", "db", "g", "sb", MIRROR_W_UM, MIRROR_L_UM),
-                rhigh("rb", "vdd", "sb", MIRROR_DEGENERATION_OHM),
-            ],
+            pmos_leg("ma", "da", "g", MIRROR_DEGENERATION) + pmos_leg("mb", "db", "g", MIRROR_DEGENERATION),
         ),
     ]
+
+
+def resistor_lines(device):
+    lines = []
+    tail = device.tail if device.strings == 1 else 0.0
+    for string in range(device.strings):
+        prefix = device.name if device.strings == 1 else f"{device.name}_{string}"
+        lengths = [device.length_um] * device.segments + ([device.length_um * tail] if tail else [])
+        nodes = [device.node_a] + [f"{prefix}_{index}" for index in range(1, len(lengths))] + [device.node_b]
+        for index, length in enumerate(lengths):
+            lines.append(
+                f"x{prefix}_{index} {nodes[index]} {nodes[index + 1]} vss {device.model} "
+                f"w={device.width_um:g}u l={length:.3f}u b=0"
+            )
+    return lines
 
 
 def lines_of(device):
@@ -138,12 +164,7 @@ def lines_of(device):
             for index in range(device.count)
         ]
     if isinstance(device, Resistor):
-        nodes = [device.node_a] + [f"{device.name}_{index}" for index in range(1, device.segments)] + [device.node_b]
-        return [
-            f"x{device.name}_{index} {nodes[index]} {nodes[index + 1]} vss rhigh "
-            f"w={device.width_um:g}u l={device.length_um:.3f}u b=0"
-            for index in range(device.segments)
-        ]
+        return resistor_lines(device)
     area = device.width_um * DIFFUSION_UM
     perimeter = 2 * (device.width_um + DIFFUSION_UM)
     return [
@@ -153,18 +174,19 @@ def lines_of(device):
     ]
 
 
-def netlist(units):
+def netlist(core_units=CORE_UNITS, comparator_units=COMPARATOR_UNITS):
     lines = [
-        "* core: both 8:1 npn13G2 pairs, their rhigh resistors and the comparator mirror",
-        f"* Generated by circuits/core_gen.py with UNITS = {units}. Edit the script, not this file.",
+        "* core: both 8:1 npn13G2 pairs, their rhigh resistors and the matched PMOS legs",
+        f"* Generated by circuits/core_gen.py with n4 = {core_units} and n1 = {comparator_units}. "
+        "Edit the script, not this file.",
         "",
-        ".subckt core vdd vss tap inp a mid c1 c2 c3 c4 g da db",
+        ".subckt core vdd vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3",
         "",
         "* Self-heating is off on every unit: at 100 nA it is far below a millikelvin,",
         "* and the thermal node makes the solver stall at zero current.",
         "",
     ]
-    for section in design(units):
+    for section in design(core_units, comparator_units):
         lines += [f"* {text}" if text else "" for text in section.comment]
         for device in section.devices:
             lines += lines_of(device)
@@ -174,7 +196,7 @@ def netlist(units):
 
 def main():
     output = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("core.spice")
-    output.write_text(netlist(UNITS))
+    output.write_text(netlist())
 
 
 if __name__ == "__main__":

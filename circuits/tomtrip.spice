@@ -2,12 +2,12 @@
 
 .subckt tomtrip vdd vdd_logic vss trim0 trim1 trim2 trim3 trim4 swap cal hold otp cmp_logic
 
-* Matched array: both pairs, ratio resistors, comparator mirror
-xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db core
+* Matched array: both pairs, ratio resistors, PTAT mirror legs, comparator mirror
+xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
 
 * PTAT loop, its bias outputs and the start-up
 * The ladder leg and the base-current return both feed node A
-xptat vdd vss tap c3 c4 pg a a itrim ibias vcas ptat
+xptat vdd vss tap c3 c4 pg s1 s2 s3 a a itrim ibias vcas ptat
 xstartup vdd vss pg tap startup
 
 * Comparator and the R5 switch
