@@ -26,9 +26,10 @@ vda da g 0
 vdb db g 0
 
 * Loop and start-up, with probes on the Q4 collector and the start-up's pull-down
-xptat vdd 0 tap c3 c4p pg s1 s2 s3 a a itrim ibias vcas ptat
+xptat vdd 0 tap c3 c4p pg pcas s1 s2 s3 a a itrim ibias vcas ptat
 vc4 c4p c4 0
-xstartup vdd 0 pgs tap startup
+xstartup vdd 0 pgs pcass tap startup
+vpcas pcass pcas 0
 vpg pgs pg 0
 
 * Comparator terminations of the trim and bias legs
@@ -57,7 +58,7 @@ rextra4 leakx c4 1e12
 .control
 set num_threads=1
 option noinit
-save v(xcore.ecore) i(vunit) i(vpg) v(vt)
+save v(xcore.ecore) i(vunit) i(vpg) i(vpcas) v(vt)
 
 * Reference: the core's own junctions, 384 on each collector
 alter rextra3 = 1e12
@@ -84,7 +85,7 @@ let icore = v(xcore.ecore) / (2 * rt)
 let ifinal = icore[last]
 let band = abs(icore / ifinal - 1)
 meas tran tout when band=0.01 cross=last
-let residual = abs(i(vpg)[last]) / ifinal
+let residual = (abs(i(vpg)[last]) + abs(i(vpcas)[last])) / ifinal
 set c3_current = "$&ifinal"
 set c3_settle = "$&tout"
 set c3_residual = "$&residual"
@@ -99,7 +100,7 @@ let icore = v(xcore.ecore) / (2 * rt)
 let ifinal = icore[last]
 let band = abs(icore / ifinal - 1)
 meas tran tout when band=0.01 cross=last
-let residual = abs(i(vpg)[last]) / ifinal
+let residual = (abs(i(vpg)[last]) + abs(i(vpcas)[last])) / ifinal
 
 * Errors against the reference run, so that they hold the leakage's share alone
 let leak_none_current_ua = $none_current * 1e6

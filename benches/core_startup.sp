@@ -14,9 +14,10 @@ vda da g 0
 vdb db g 0
 
 * Loop and start-up, with probes on the Q4 collector and the start-up's pull-down
-xptat vdd 0 tap c3 c4p pg s1 s2 s3 a a itrim ibias vcas ptat
+xptat vdd 0 tap c3 c4p pg pcas s1 s2 s3 a a itrim ibias vcas ptat
 vc4 c4p c4 0
-xstartup vdd 0 pgs tap startup
+xstartup vdd 0 pgs pcass tap startup
+vpcas pcass pcas 0
 vpg pgs pg 0
 
 * Comparator terminations of the trim and bias legs
@@ -44,7 +45,7 @@ meas tran tout when band=0.01 cross=last
 let settle_us = tout * 1e6
 
 * Start-up current left after release
-let residual_pct = 100 * abs(i(vpg)[last]) / ifinal
+let residual_pct = 100 * (abs(i(vpg)[last]) + abs(i(vpcas)[last])) / ifinal
 
 * Against VT ln8 / R3
 let r3 = 2 * 0.1 / abs(i(vunit)[last])

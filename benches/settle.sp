@@ -3,8 +3,8 @@
 * Core, PTAT loop and start-up give the comparator its real bias lines
 * Separate supplies for the pair's mirror and the comparator cell read the comparator's own current.
 xcore vdd_pair vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
-xptat vdd vss tap c3 c4 pg s1 s2 s3 a a itrim ibias vcas ptat
-xstartup vdd vss pg tap startup
+xptat vdd vss tap c3 c4 pg pcas s1 s2 s3 a a itrim ibias vcas ptat
+xstartup vdd vss pg pcas tap startup
 
 * Comparator on its own input source, with the ladder and buffer as its loads
 xcomparator vdd_comparator vss a tap_in inp c1 c2 g da db cal swap trim0 trim1 trim2 trim3 trim4

@@ -12,20 +12,20 @@ xcomparator vdd vss a tap inp c1 c2 g da db cal swap trim0 trim1 trim2 trim3 tri
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Node A from a source through 1.7 Mohm, tap through 1k
+* Node A from a source through 2.1 Mohm, tap through 1k
 va a_source 0 2.35
-ra a_source a 1.7meg
-vtap tap_source 0 1.177
+ra a_source a 2.1meg
+vtap tap_source 0 1.163
 rtap tap_source tap 1k
 
 * Quiet PTAT pair, cascode gate
-vc3 c3 0 1.5
-vc4 c4 0 1.5
-vcas vcas 0 2.46
+vc3 c3 0 1.35
+vc4 c4 0 1.35
+vcas vcas 0 2.2
 
-* Core current copies, set per temperature below
-iitrim vdd itrim 0.54u
-iibias vdd ibias 0.54u
+* Trim and bias currents, I/4 each, set per temperature below
+iitrim vdd itrim 0.21u
+iibias vdd ibias 0.21u
 
 * Controls through the level shifters' output resistance, set per search below
 vcal cal_source 0 0
@@ -51,7 +51,7 @@ ccmp_b cmp_b 0 20f
 vhalf half 0 {vdd/2}
 
 * A 1 Tohm shunt on every node lets the hot operating points converge. It adds
-* about 2 pA to each node, against an LSB of 2.8 nA.
+* about 2 pA to each node, a thousandth of the trim step.
 .option rshunt=1e12
 
 .control
@@ -94,13 +94,13 @@ let supply = v(vdd)
 while index < searches
   let t = temps[index]
 
-  * Core current I and the pair's balance voltage at 27 and 140 C
+  * Trim current I/4 and the pair's balance voltage at 27 and 140 C
   if t = 27
-    let current = 0.54e-6
-    let balance = 1.177
+    let current = 0.213e-6
+    let balance = 1.163
   else
-    let current = 1.00e-6
-    let balance = 1.239
+    let current = 0.420e-6
+    let balance = 1.2195
   end
   option temp=$&t
   alter iitrim dc = current

@@ -12,20 +12,20 @@ xcomparator vdd vss a tap inp c1 c2 g da db cal swap trim0 trim1 trim2 trim3 tri
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Node A from a source through 1.7 Mohm, tap through 1k
+* Node A from a source through 2.1 Mohm, tap through 1k
 va a_source 0 2.35
-ra a_source a 1.7meg
-vtap tap_source 0 1.177
+ra a_source a 2.1meg
+vtap tap_source 0 1.163
 rtap tap_source tap 1k
 
 * Quiet PTAT pair, cascode gate
-vc3 c3 0 1.5
-vc4 c4 0 1.5
-vcas vcas 0 2.46
+vc3 c3 0 1.35
+vc4 c4 0 1.35
+vcas vcas 0 2.2
 
-* Core current copies, set per temperature below
-iitrim vdd itrim 0.54u
-iibias vdd ibias 0.54u
+* Trim and bias currents, I/4 each, set per temperature below
+iitrim vdd itrim 0.21u
+iibias vdd ibias 0.21u
 
 * Controls through the level shifters' output resistance: cal 0, swap 0, code 16
 vcal cal_source 0 0
@@ -51,14 +51,14 @@ ccmp_b cmp_b 0 20f
 vhalf half 0 {vdd/2}
 
 * A 1 Tohm shunt on every node lets the hot operating points converge. It adds
-* about 2 pA to each node, against an LSB of 2.8 nA.
+* about 2 pA to each node, a thousandth of the trim step.
 .option rshunt=1e12
 
 .control
 set num_threads=1
 save v(a) v(cmp) v(half)
 
-* Temperatures, the core current I and the pair's balance voltage at each
+* Temperatures, the trim current I/4 and the pair's balance voltage at each
 let temps = vector(5)
 let temps[0] = -40
 let temps[1] = 27
@@ -66,17 +66,17 @@ let temps[2] = 120
 let temps[3] = 140
 let temps[4] = 160
 let currents = vector(5)
-let currents[0] = 0.35e-6
-let currents[1] = 0.54e-6
-let currents[2] = 0.89e-6
-let currents[3] = 1.00e-6
-let currents[4] = 1.18e-6
+let currents[0] = 0.141e-6
+let currents[1] = 0.213e-6
+let currents[2] = 0.358e-6
+let currents[3] = 0.420e-6
+let currents[4] = 0.482e-6
 let balance = vector(5)
-let balance[0] = 1.141
-let balance[1] = 1.177
-let balance[2] = 1.228
-let balance[3] = 1.239
-let balance[4] = 1.250
+let balance[0] = 1.130
+let balance[1] = 1.163
+let balance[2] = 1.209
+let balance[3] = 1.2195
+let balance[4] = 1.229
 let vtr = vector(5)
 
 * Loop variables live in the constant plot, so they are made before the first analysis
@@ -97,8 +97,8 @@ while index < 5
   alter vtap dc = balance[index]
 
   * Five levels of 21 points, each spanning 1.2 steps of the last either side of its flip
-  let centre = 2.6
-  let half_width = 0.7
+  let centre = 2.8
+  let half_width = 1.0
   let refinement = 0
   while refinement < 5
     let start = centre - half_width

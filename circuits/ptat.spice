@@ -1,6 +1,6 @@
 * ptat: PTAT loop around the core pair, its cascodes, bias legs and the base-current return
 
-.subckt ptat vdd vss tap c3 c4 pg s1 s2 s3 ia ibret itrim ibias vcas
+.subckt ptat vdd vss tap c3 c4 pg pcas s1 s2 s3 ia ibret itrim ibias vcas
 
 * Collector cascodes, sized for I plus the collectors' leakage, about 4 uA at 175 C
 xn3 pg vcas c3 vss sg13_hv_nmos w=4u l=1u ng=1 as=2p ad=2p ps=9u pd=9u
@@ -72,6 +72,7 @@ ctap tap vss 5f
 cc3 c3 vss 5f
 cc4 c4 vss 5f
 cpg pg vss 5f
+cpcas pcas vss 5f
 cs1 s1 vss 5f
 cs2 s2 vss 5f
 cs3 s3 vss 5f

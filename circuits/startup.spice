@@ -1,6 +1,6 @@
-* startup: pulls the mirror gate down until the core's base node rises
+* startup: pulls the mirror gate and the cascode gate down until the core's base node rises
 
-.subckt startup vdd vss pg tap
+.subckt startup vdd vss pg pcas tap
 
 * Pull-up, about 30 nA: a 1 mm channel with its gate on vss, so nothing couples the supply ramp into tap
 xmpu0 k1 vss vdd vdd sg13_hv_pmos w=0.3u l=100u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -32,8 +32,13 @@ xck9 vdd k9 cap_cmim w=5u l=5u
 xmse kick tap vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmpd pg kick vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
+* The cascode gate's diode takes its current from the loop, so with no current it sits at the
+* rail and holds the cascodes off. The same kick pulls it down.
+xmpdc pcas kick vss vss sg13_hv_nmos w=0.3u l=20u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
 * Wire load estimates on the ports, kit-free
 cpg pg vss 5f
+cpcas pcas vss 5f
 ctap tap vss 5f
 
 .ends startup

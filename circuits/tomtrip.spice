@@ -7,8 +7,8 @@ xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
 
 * PTAT loop, its bias outputs and the start-up
 * The ladder leg and the base-current return both feed node A
-xptat vdd vss tap c3 c4 pg s1 s2 s3 a a itrim ibias vcas ptat
-xstartup vdd vss pg tap startup
+xptat vdd vss tap c3 c4 pg pcas s1 s2 s3 a a itrim ibias vcas ptat
+xstartup vdd vss pg pcas tap startup
 
 * Comparator and the R5 switch
 xcomparator vdd vss a tap inp c1 c2 g da db cal_h swap_h trim0_h trim1_h trim2_h trim3_h trim4_h
