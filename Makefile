@@ -41,8 +41,12 @@ logic:
 codes:
 	$(PYTHON) benches/codes.py
 
-vtr trim_step transfer:
+transfer:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
+
+# Held comparator benches and crossing corners live in a configuration of their own, outside the sign-off
+vtr trim_step:
+	$(SIGNOFF) sim benches/design.toml $@ --corner typical
 
 signoff: rtl netlists
 	$(SIGNOFF) run $(CONFIG)

@@ -55,6 +55,9 @@ xextra_4 leakx 0 leak_row
 rextra3 leakx c3 1
 rextra4 leakx c4 1e12
 
+* KLU is faster here, and the ramp starts from a dead circuit that needs no operating-point stepping
+.option klu
+
 .control
 set num_threads=1
 option noinit

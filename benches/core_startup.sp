@@ -31,6 +31,9 @@ xunit unittop 0 0 rhigh w=3u l=69.6u b=0
 * Thermal voltage at the run temperature
 bvt vt 0 v=8.617333e-5*(temper+273.15)
 
+* KLU is faster here, and the ramp starts from a dead circuit that needs no operating-point stepping
+.option klu
+
 .control
 set num_threads=1
 tran 20n 200u

@@ -1,4 +1,4 @@
-"""Transfer bench: the closed loop at its calibrated code, swept in temperature up and back down."""
+"""Transfer bench: the closed loop at its calibrated code, swept in temperature up and back down, and on up to its fold-back."""
 
 import os
 import sys
@@ -10,9 +10,15 @@ import calibration  # noqa: E402
 import spice  # noqa: E402
 from trip import TripBench  # noqa: E402
 
-SWEEP_LOW_C = -40.0
-SWEEP_HIGH_C = 160.0
-SWEEP_STEP_C = 0.5
+# Each sweep is segments of dc temp: 1 C steps across the edges and 5 C elsewhere. A segment
+# starts with a fresh operating point, so every segment starts where the loop has one state only,
+# below 100 C or above 150 C.
+UP_SEGMENTS = ((-40.0, 100.0, 5.0), (100.0, 150.0, 1.0), (150.0, 175.0, 5.0))
+DOWN_SEGMENTS = ((175.0, 150.0, -5.0), (150.0, 100.0, -1.0), (100.0, -40.0, -5.0))
+
+# Above the window the core collapses from collector leakage and OTP falls back. We look for that
+# fold-back up to 260 C, where it has always happened, and print where it starts.
+FOLDBACK_SEGMENT = (175.0, 260.0, 5.0)
 
 # Windows from the specification's limits: trip 140 C within 8 C, hysteresis 20 C within 4 C
 TRIP_WINDOW_C = (132.0, 148.0)
@@ -47,7 +53,17 @@ def first_edge(temperatures, states):
     return None
 
 
-def sweep(bench, start, stop, step):
+def foldback(temperatures, states, above):
+    """Temperature midway across the first fall from hot to cold above a temperature, or None."""
+    if not temperatures or len(temperatures) != len(states):
+        raise ValueError("sweep data missing or of unequal length")
+    for index in range(1, len(states)):
+        if temperatures[index - 1] > above and states[index - 1] and not states[index]:
+            return 0.5 * (temperatures[index] + temperatures[index - 1])
+    return None
+
+
+def segment(bench, start, stop, step):
     bench.session.command(f"dc temp {start} {stop} {step}")
     levels = bench.session.vector("otp")
     count = round((stop - start) / step) + 1
@@ -55,6 +71,17 @@ def sweep(bench, start, stop, step):
         raise spice.SpiceError(f"sweep gave {len(levels)} points, expected {count}")
     temperatures = [start + index * step for index in range(count)]
     return temperatures, [level > 0.5 * bench.vdd_logic for level in levels]
+
+
+def sweep(bench, segments):
+    """Segments joined, each after the first without its repeated starting point."""
+    temperatures, states = [], []
+    for start, stop, step in segments:
+        points, levels = segment(bench, start, stop, step)
+        skip = 1 if temperatures else 0
+        temperatures += points[skip:]
+        states += levels[skip:]
+    return temperatures, states
 
 
 def write_sweeps(path, up, down):
@@ -70,11 +97,13 @@ def main():
         bench = TripBench(dict(os.environ), held=False)
         straight, swapped, code, fault = bench.calibrate()
         bench.set_controls(code, swap=False, cal=False, hold=False)
-        up = sweep(bench, SWEEP_LOW_C, SWEEP_HIGH_C, SWEEP_STEP_C)
-        down = sweep(bench, SWEEP_HIGH_C, SWEEP_LOW_C, -SWEEP_STEP_C)
+        up = sweep(bench, UP_SEGMENTS)
+        down = sweep(bench, DOWN_SEGMENTS)
+        hot = segment(bench, *FOLDBACK_SEGMENT)
         write_sweeps(Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.csv", up, down)
         wrong_up = wrong_states(*up, TRIP_WINDOW_C, rising=True)
         wrong_down = wrong_states(*down, RELEASE_WINDOW_C, rising=False)
+        fold = foldback(up[0] + hot[0][1:], up[1] + hot[1][1:], TRIP_WINDOW_C[1])
     except (spice.SpiceError, calibration.SearchError, ValueError, KeyError) as error:
         print(f"transfer bench failed: {error}", file=sys.stderr)
         return 1
@@ -86,6 +115,8 @@ def main():
     print(f"wrong_rising = {wrong_up}")
     print(f"wrong_falling = {wrong_down}")
     print(f"wrong_states = {wrong_up + wrong_down}")
+    if fold is not None:
+        print(f"foldback_c = {fold:.6g}")
     return 0
 
 

@@ -57,6 +57,7 @@ class Resistor:
     length_um: float
     model: str = "rhigh"
     tail: float = 0.0
+    bulk: str = "vss"
 
 
 @dataclass
@@ -82,12 +83,15 @@ def ratio_resistor(name, node_a, node_b, strings, segments, tail=0.0):
 
 
 def pmos_leg(name, drain, gate, degeneration):
-    """One matched PMOS unit with its rppd source resistor from vdd."""
+    """One matched PMOS unit with its rppd source resistor from vdd, drawn over the unit's well.
+
+    The resistor sits near vdd, and over the substrate the kit's model warns on every iteration.
+    """
     segments, width, length = degeneration
     source = f"s{name}"
     return [
         Mos(name, drain, gate, source, PMOS_UNIT_W_UM, PMOS_UNIT_L_UM),
-        Resistor(f"rs{name}", "vdd", source, 1, segments, width, length, model="rppd"),
+        Resistor(f"rs{name}", "vdd", source, 1, segments, width, length, model="rppd", bulk="vdd"),
     ]
 
 
@@ -151,7 +155,7 @@ def resistor_lines(device):
         nodes = [device.node_a] + [f"{prefix}_{index}" for index in range(1, len(lengths))] + [device.node_b]
         for index, length in enumerate(lengths):
             lines.append(
-                f"x{prefix}_{index} {nodes[index]} {nodes[index + 1]} vss {device.model} "
+                f"x{prefix}_{index} {nodes[index]} {nodes[index + 1]} {device.bulk} {device.model} "
                 f"w={device.width_um:g}u l={length:.3f}u b=0"
             )
     return lines

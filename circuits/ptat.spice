@@ -17,25 +17,26 @@ xmpc pcas pcas vdd vdd sg13_hv_pmos w=1u l=28u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xmpcs pcas nbias vss vss sg13_hv_nmos w=2u l=8u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * Bias legs from pg. Each has the core unit's current density and source drop (unit: 40/20 with
-* 256k of rppd at I/2), so their ratios to I hold over temperature.
+* 256k of rppd at I/2), so their ratios to I hold over temperature. Resistors near vdd lie over
+* the well at vdd, as over the substrate the kit's model warns at every iteration.
 * nbias: I/8 into an NMOS diode for the sinks
 xm6 dnb pg sm6 vdd sg13_hv_pmos w=10u l=20u ng=1 as=5p ad=5p ps=21u pd=21u
-xrm6 vdd sm6 vss rppd w=0.5u l=1970u b=0
+xrm6 vdd sm6 vdd rppd w=0.5u l=1970u b=0
 xm6c nbias pcas dnb vdd sg13_hv_pmos w=5u l=2u ng=1 as=2.5p ad=2.5p ps=11u pd=11u
 xmnb nbias nbias vss vss sg13_hv_nmos w=2u l=8u ng=1 as=1p ad=1p ps=5u pd=5u
 
 * Trim reference and comparator bias, I/4 each
 xm4 d4 pg sm4 vdd sg13_hv_pmos w=20u l=20u ng=1 as=10p ad=10p ps=41u pd=41u
-xrm4 vdd sm4 vss rppd w=0.5u l=985u b=0
+xrm4 vdd sm4 vdd rppd w=0.5u l=985u b=0
 xm4c itrim pcas d4 vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 xm5 d5 pg sm5 vdd sg13_hv_pmos w=20u l=20u ng=1 as=10p ad=10p ps=41u pd=41u
-xrm5 vdd sm5 vss rppd w=0.5u l=985u b=0
+xrm5 vdd sm5 vdd rppd w=0.5u l=985u b=0
 xm5c ibias pcas d5 vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 
 * Cascode gate of the collectors: I/4 through a diode at N3's current density and Rv onto tap,
 * so the collectors sit VBE plus about 0.1 V above the emitters.
 xmv dv pg smv vdd sg13_hv_pmos w=20u l=20u ng=1 as=10p ad=10p ps=41u pd=41u
-xrmv vdd smv vss rppd w=0.5u l=985u b=0
+xrmv vdd smv vdd rppd w=0.5u l=985u b=0
 xmvc vcas pcas dv vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u
 xmd vcas vcas sv vss sg13_hv_nmos w=1u l=1u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xrv sv tap vss rhigh w=0.5u l=120u b=0
@@ -54,7 +55,7 @@ xms tap nbias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=5p ad=5p ps=25u pd=25u
 * Their base current times 16 is the comparator pair's, 2 n1 units at Q4's density, into ibret.
 * The long narrow mirror keeps the diode's VSG above 6 VT at a few tens of nanoamps.
 xmr dr pg smr vdd sg13_hv_pmos w=1u l=6u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-xrmr vdd smr vss rhigh w=0.5u l=1400u b=0
+xrmr vdd smr vdd rhigh w=0.5u l=1400u b=0
 xmrc nc pcas dr vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xnr nc vcas cr vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u
 xqr0 cr br nb vss npn13G2 Nx=1 selft=0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from transfer import RELEASE_WINDOW_C, TRIP_WINDOW_C, first_edge, wrong_states  # noqa: E402
+from transfer import RELEASE_WINDOW_C, TRIP_WINDOW_C, first_edge, foldback, wrong_states  # noqa: E402
 
 
 def rising(edge):
@@ -69,3 +69,28 @@ class FirstEdgeTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FoldbackTest(unittest.TestCase):
+    def hot_between(self, trip, fold):
+        temperatures = [100.0 + 5.0 * index for index in range(33)]
+        return temperatures, [trip <= temperature < fold for temperature in temperatures]
+
+    def test_fall_above_the_window_is_found(self):
+        self.assertEqual(foldback(*self.hot_between(140.0, 192.0), 148.0), 192.5)
+
+    def test_trip_itself_is_no_foldback(self):
+        temperatures, states = self.hot_between(140.0, 300.0)
+        self.assertIsNone(foldback(temperatures, states, 148.0))
+
+    def test_early_fall_inside_the_window_is_not_taken(self):
+        # A fall at 147.5 C starts below the window's top, so the later fall is the fold-back
+        temperatures = [140.0, 145.0, 150.0, 155.0, 160.0, 165.0]
+        states = [True, False, True, True, False, False]
+        self.assertEqual(foldback(temperatures, states, 148.0), 157.5)
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(ValueError):
+            foldback([], [], 148.0)
+        with self.assertRaises(ValueError):
+            foldback([150.0, 155.0], [True], 148.0)
