@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff layout layout-plot clean
 
 all: main
 
@@ -40,6 +40,15 @@ logic:
 # Controller codes in the power-up run equal the operating-point calibration
 codes:
 	$(PYTHON) benches/codes.py
+
+# Drawn core from the generator's records, its area, and our own check of two kit rules
+layout:
+	$(PYTHON) layout/core.py --output $(BUILD)/gds/core.gds
+	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
+
+# doc/core_layout.png, committed, drawn from the GDS that make layout writes
+layout-plot: layout
+	klayout -zz -r doc/plot_core_layout.py -rd gds=$(BUILD)/gds/core.gds -rd png=doc/core_layout.png
 
 transfer:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical

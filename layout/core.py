@@ -1,0 +1,695 @@
+#!/usr/bin/env python3
+"""Draws the matched core, from the device records of circuits/core_gen.py, into build/gds/core.gds."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "circuits"))
+
+import core_gen  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_PYTHON = KIT / "libs.tech" / "klayout" / "python"
+sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db  # noqa: E402
+
+# Kit layers (GDS layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+THICK_OXIDE = (44, 0)
+METAL1 = (8, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+
+GRID = 0.005
+VIA = 0.19
+CONTACT = 0.16
+
+# npn13G2 units share their substrate-tie rings, so the pitch is the ring's centre-to-centre size
+UNIT_PITCH_X = 5.8
+UNIT_PITCH_Y = 6.21
+RING_X = 2.9
+RING_BOTTOM = -2.88
+RING_TOP = 3.33
+RING_METAL = 0.3
+RING_IMPLANT = 0.45
+
+# Unit terminals in the kit cell: collector and base bars on Metal1, emitter pad on Metal2
+COLLECTOR_Y = 1.13
+BASE_Y = -1.14
+STUB_X = 0.6
+COLLECTOR_STUB_START = 1.03
+BASE_STUB_START = -1.04
+
+# Tracks inside a row of units, relative to the unit's origin
+COLLECTOR_TRACKS = [1.8, 2.5]
+BASE_TRACKS = [-1.8, -2.5]
+EMITTER_TRACKS = [-0.5, 0.0, 0.5]
+EMITTER_TRACK_WIDTH = 0.26
+
+# Wiring
+WIRE = 0.3
+TRACK_PITCH = 0.7
+CHANNEL_MARGIN = 0.9
+TRUNK_PITCH = 0.8
+TRUNK_GAP = 2.0
+
+# rhigh strips, their contact bars 0.28 um beyond the body
+STRIP_GAP = 1.0
+RESISTOR_ROWS = 2
+RHIGH_PIN = 0.28
+
+# hv PMOS fingers, measured from the PCell's diffusion edge
+FINGERS = 2
+FINGER_GAP = 1.5
+GATE_START = 0.34
+CONTACT_COLUMN = 0.15
+WELL_MARGIN = 0.7
+WELL_ENCLOSURE = 0.62
+MOS_GAP = 4.0
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class LayoutError(Exception):
+    pass
+
+
+@dataclass
+class Stub:
+    """A Metal2 stub from a Metal1 pin into a channel, where it meets its net's Metal3 track."""
+    x: float
+    net: str
+    from_above: bool
+    pin_y: float = None
+
+
+@dataclass
+class Channel:
+    name: str
+    stubs: list = field(default_factory=list)
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    bottom: float = 0.0
+
+    def height(self):
+        return 2 * CHANNEL_MARGIN + max(0, len(set(self.tracks.values())) - 1) * TRACK_PITCH
+
+    def place(self, bottom):
+        """Puts the channel at bottom and returns the height above it."""
+        self.bottom = snap(bottom)
+        return self.bottom + self.height()
+
+    def check(self):
+        """Stubs from both sides of a shared channel must not meet."""
+        for upper in (stub for stub in self.stubs if stub.from_above):
+            for lower in (stub for stub in self.stubs if not stub.from_above):
+                if abs(upper.x - lower.x) < WIRE + 0.25 and self.tracks[upper.net] <= self.tracks[lower.net]:
+                    raise LayoutError(f"stubs of {upper.net} and {lower.net} cross in channel {self.name}")
+
+    def track_y(self, net):
+        return snap(self.bottom + CHANNEL_MARGIN + self.tracks[net] * TRACK_PITCH)
+
+    def assign(self, external, right_edge):
+        """Gives every net its own track, reusing a track once the last span on it has ended."""
+        spans = {}
+        for stub in self.stubs:
+            low, high = spans.get(stub.net, (stub.x, stub.x))
+            spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+        for net in spans:
+            if net in external:
+                spans[net] = (spans[net][0], right_edge)
+        ends = []
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+            for index, end in enumerate(ends):
+                if end + 1.0 < low:
+                    ends[index] = high
+                    self.tracks[net] = index
+                    break
+            else:
+                ends.append(high)
+                self.tracks[net] = len(ends) - 1
+        self.spans = spans
+
+
+@dataclass
+class Strip:
+    """One rhigh segment standing upright, its bottom terminal on net bottom and its top on net top."""
+    length: float
+    bottom: str = "vss"
+    top: str = "vss"
+    owner: str = ""
+    x: float = 0.0
+    stubs: tuple = ()
+
+
+@dataclass
+class Finger:
+    """One hv PMOS finger, its diffusion starting at x."""
+    device: object
+    x: float
+    width: float
+    length: float
+    stubs: list = field(default_factory=list)
+
+    @property
+    def right(self):
+        return self.x + self.length + 2 * GATE_START
+
+    @property
+    def gate_x(self):
+        return self.x + GATE_START + self.length / 2
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("core")
+        self.pcells = {}
+        self.layers = {}
+
+    def layer(self, pair):
+        if pair not in self.layers:
+            self.layers[pair] = self.layout.layer(*pair)
+        return self.layers[pair]
+
+    def box(self, pair, left, bottom, right, top):
+        self.top.shapes(self.layer(pair)).insert(db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def square(self, pair, x, y, size):
+        self.box(pair, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, pair, string, x, y):
+        self.top.shapes(self.layer(pair)).insert(db.DText(string, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def kit_cell(self, name):
+        """A fixed cell of the kit's GDS library, copied with its subcells."""
+        if name not in self.pcells:
+            library = db.Layout()
+            library.read(str(KIT / "libs.ref" / "sg13g2_pr" / "gds" / "sg13g2_pr.gds"))
+            cell = self.layout.create_cell(name)
+            cell.copy_tree(library.cell(name))
+            self.pcells[name] = cell
+        return self.pcells[name]
+
+    def device(self, name, **parameters):
+        """One variant of a kit PCell, built once and placed as often as needed."""
+        key = (name,) + tuple(sorted(parameters.items()))
+        if key not in self.pcells:
+            import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+            variant = self.layout.create_cell(name, "SG13_dev", parameters)
+            if variant is None:
+                raise LayoutError(f"the kit's PCell library gave no {name} for {parameters}")
+            static = self.layout.create_cell(f"{name}_{len(self.pcells)}")
+            static.copy_tree(variant)
+            self.pcells[key] = static
+        return self.pcells[key]
+
+    def bbox(self):
+        box = self.top.dbbox()
+        return box.width(), box.height()
+
+
+# Grouping of the generator's records
+
+def records(units):
+    bipolars, resistors, mirror_resistors, transistors = [], [], [], []
+    for section in core_gen.design(units):
+        has_mos = any(isinstance(device, core_gen.Mos) for device in section.devices)
+        for device in section.devices:
+            if isinstance(device, core_gen.Bipolar):
+                bipolars.append(device)
+            elif isinstance(device, core_gen.Resistor):
+                (mirror_resistors if has_mos else resistors).append(device)
+            elif isinstance(device, core_gen.Mos):
+                transistors.append(device)
+            else:
+                raise LayoutError(f"no drawing for {device!r}")
+    return bipolars, resistors, mirror_resistors, transistors
+
+
+def ports(units):
+    """The core subcircuit's ports, from the netlist that the generator writes."""
+    for line in core_gen.netlist(units).splitlines():
+        if line.startswith(".subckt core "):
+            return line.split()[2:]
+    raise LayoutError("the generator's netlist has no .subckt core line")
+
+
+def bipolar_arrays(bipolars):
+    """Each matched pair (two devices on one base) with the dummies on its collectors; the rest fill."""
+    arrays, used = [], set()
+    bases = {}
+    for device in bipolars:
+        if device.base != "vss":
+            bases.setdefault(device.base, []).append(device)
+    for base, pair in bases.items():
+        if len(pair) != 2:
+            raise LayoutError(f"base {base} has {len(pair)} devices, not a pair")
+        small, large = sorted(pair, key=lambda device: device.count)
+        collectors = {small.collector, large.collector}
+        dummies = [device for device in bipolars if device.base == "vss" and device.collector in collectors]
+        arrays.append(([small, large], dummies))
+        used.update(id(device) for device in pair + dummies)
+    fillers = [device for device in bipolars if id(device) not in used]
+    return arrays, fillers
+
+
+# Common-centroid placement of units
+
+def columns_for(counts):
+    """An even column count that leaves no slot empty if it can, with the block near square."""
+    total = sum(counts)
+    target = math.sqrt(total * UNIT_PITCH_Y / UNIT_PITCH_X)
+
+    def cost(columns):
+        empty = sum(-count % columns for count in counts)
+        return (empty, abs(columns - target))
+
+    return min(range(2, 2 * int(target) + 3, 2), key=cost)
+
+
+def centroid_plan(rows, columns, inner, outer):
+    """Slots of a rows x columns array for each device.
+
+    inner holds the matched devices, interleaved at the centre, and outer the dummies around them.
+    Every device takes slots in pairs that mirror through the centre, so its centroid is the array's.
+    """
+    slots = [(row, column) for row in range(rows) for column in range(columns)]
+
+    def mirror(slot):
+        return (rows - 1 - slot[0], columns - 1 - slot[1])
+
+    def distance(slot):
+        return max(abs(slot[0] - (rows - 1) / 2) / rows, abs(slot[1] - (columns - 1) / 2) / columns)
+
+    pairs = sorted({tuple(sorted((slot, mirror(slot)))) for slot in slots}, key=lambda pair: (distance(pair[0]), pair))
+    for device in inner + outer:
+        if device.count % 2:
+            raise LayoutError(f"{device.name} has an odd count {device.count}, which has no common centroid here")
+    inner_pairs = sum(device.count for device in inner) // 2
+    if sum(device.count for device in inner + outer) > rows * columns:
+        raise LayoutError("array too small")
+
+    plan = {}
+    centre = sorted(pairs[:inner_pairs])
+    small, large = inner
+    chosen = {math.floor((index + 0.5) * len(centre) / (small.count // 2)) for index in range(small.count // 2)}
+    for index, pair in enumerate(centre):
+        for slot in set(pair):
+            plan[slot] = small if index in chosen else large
+    rest = iter(pairs[inner_pairs:])
+    for device in outer:
+        for _ in range(device.count // 2):
+            for slot in set(next(rest)):
+                plan[slot] = device
+    return plan
+
+
+def filler_plan(rows, columns, devices):
+    plan = {}
+    slots = iter((row, column) for row in range(rows) for column in range(columns))
+    for device in devices:
+        for _ in range(device.count):
+            plan[next(slots)] = device
+    return plan
+
+
+# Interleaving of resistor strips
+
+def spread(counts):
+    """Keys spread evenly along a row, each key's slots as far apart as the others allow."""
+    total = sum(count for _, count in counts)
+    slots = []
+    for order, (key, count) in enumerate(counts):
+        slots += [((index + 0.5) * total / count, order, key) for index in range(count)]
+    return [key for _, _, key in sorted(slots)]
+
+
+def interleave(counts):
+    """A mirror-symmetric order: one half spread evenly, the odd ones in the middle, the half reversed."""
+    left = spread([(key, count // 2) for key, count in counts if count >= 2])
+    middle = [key for key, count in counts if count % 2]
+    return left + middle + left[::-1]
+
+
+def resistor_rows(resistors, rows):
+    """Strips of every resistor, split over rows and chained so that each part ends where the next starts.
+
+    A part in row r runs from the channel below or above it, and the link to the part in row r + 1
+    goes through the channel between the two rows, so row r's part must end at its top.
+    """
+    parts = []
+    for resistor in resistors:
+        counts = [resistor.segments // rows + (1 if index < resistor.segments % rows else 0) for index in range(rows)]
+        parts.append((resistor, counts))
+    if rows > 2:
+        raise LayoutError("more than two rows of strips need links across a row")
+
+    strips = [[] for _ in range(rows)]
+    for row in range(rows):
+        order = interleave([(resistor.name, counts[row]) for resistor, counts in parts if counts[row]])
+        longest = max(resistor.length_um for resistor, counts in parts if counts[row])
+        strips[row] = [Strip(longest)] + [Strip(longest, owner=name) for name in order] + [Strip(longest)]
+
+    for resistor, counts in parts:
+        nodes = [resistor.node_a] + [f"{resistor.name}_{index}" for index in range(1, resistor.segments)] + [resistor.node_b]
+        segment = 0
+        for row in range(rows):
+            places = [strip for strip in strips[row] if strip.owner == resistor.name]
+            if row % 2:
+                places.reverse()
+            if not places:
+                continue
+            later = any(counts[row + 1:])
+            if row > 0:
+                start_at_bottom = True
+            else:
+                start_at_bottom = not later or (len(places) - 1) % 2 == 0
+            for index, strip in enumerate(places):
+                at_bottom = start_at_bottom if index % 2 == 0 else not start_at_bottom
+                first, second = nodes[segment], nodes[segment + 1]
+                strip.length = resistor.length_um
+                strip.bottom, strip.top = (first, second) if at_bottom else (second, first)
+                segment += 1
+        if segment != resistor.segments:
+            raise LayoutError(f"{resistor.name}: {segment} strips drawn for {resistor.segments} segments")
+    return strips
+
+
+class CoreLayout:
+    def __init__(self, units):
+        self.units = units
+        self.ports = ports(units)
+        self.drawing = Drawing()
+        self.trunk_stubs = []
+        self.tie_stubs = []
+        self.usage = {}
+
+    def use(self, net, place):
+        self.usage.setdefault(net, set()).add(place)
+
+    # Bipolar units
+
+    def plan_bipolars(self, bipolars):
+        """Rows of units from the bottom: half the fillers, each matched array, the other half."""
+        arrays, fillers = bipolar_arrays(bipolars)
+        counts = [sum(device.count for device in pair + dummies) for pair, dummies in arrays]
+        counts.append(sum(device.count for device in fillers))
+        columns = columns_for(counts)
+
+        def rows_of(plan, rows):
+            return [{column: plan[(row, column)] for column in range(columns) if (row, column) in plan} for row in rows]
+
+        filler_rows = -(-counts[-1] // columns)
+        fill = filler_plan(filler_rows, columns, fillers)
+        self.unit_rows = rows_of(fill, range(filler_rows // 2))
+        for (pair, dummies), count in zip(arrays, counts):
+            rows = -(-count // columns)
+            self.unit_rows += rows_of(centroid_plan(rows, columns, pair, dummies), range(rows))
+        self.unit_rows += rows_of(fill, range(filler_rows // 2, filler_rows))
+        self.columns = columns
+
+    def row_tracks(self, row):
+        """Track heights in one row for its collector, base and emitter nets."""
+        collectors = sorted({device.collector for device in row.values()})
+        bases = sorted({device.base for device in row.values()})
+        emitters = ["vss"] + sorted({device.emitter for device in row.values()} - {"vss"})
+        if len(collectors) > len(COLLECTOR_TRACKS) or len(bases) > len(BASE_TRACKS) or len(emitters) > len(EMITTER_TRACKS):
+            raise LayoutError(f"a row of units needs more tracks than it has: {collectors} {bases} {emitters}")
+        tracks = {}
+        tracks["collector"] = dict(zip(collectors, COLLECTOR_TRACKS))
+        tracks["base"] = dict(zip(bases, BASE_TRACKS))
+        tracks["emitter"] = dict(zip(emitters, EMITTER_TRACKS))
+        return tracks
+
+    def draw_bipolars(self, origin_y):
+        drawing = self.drawing
+        npn = drawing.kit_cell("npn13G2")
+        contacts, ring_stacks = set(), set()
+        for row_index, row in enumerate(self.unit_rows):
+            y = origin_y + row_index * UNIT_PITCH_Y
+            tracks = self.row_tracks(row)
+            for column, device in sorted(row.items()):
+                x = column * UNIT_PITCH_X
+                drawing.place(npn, x, y)
+
+                # Substrate-tie ring
+                for side in (-RING_X, RING_X):
+                    drawing.box(METAL1, x + side - RING_METAL / 2, y + RING_BOTTOM - RING_METAL / 2,
+                                x + side + RING_METAL / 2, y + RING_TOP + RING_METAL / 2)
+                for level in (RING_BOTTOM, RING_TOP):
+                    drawing.box(METAL1, x - RING_X - RING_METAL / 2, y + level - RING_METAL / 2,
+                                x + RING_X + RING_METAL / 2, y + level + RING_METAL / 2)
+                for step in range(11):
+                    along_x = x - RING_X + step * 2 * RING_X / 10
+                    along_y = y + RING_BOTTOM + step * (RING_TOP - RING_BOTTOM) / 10
+                    contacts.update({(snap(along_x), snap(y + RING_BOTTOM)), (snap(along_x), snap(y + RING_TOP)),
+                                     (snap(x - RING_X), snap(along_y)), (snap(x + RING_X), snap(along_y))})
+                ring_stacks.update({(snap(x - RING_X), snap(y + tracks["emitter"]["vss"])),
+                                    (snap(x + RING_X), snap(y + tracks["emitter"]["vss"]))})
+
+                # Collector up, base down, emitter straight up from its pad
+                collector_y = y + tracks["collector"][device.collector]
+                drawing.square(VIA1, x + STUB_X, y + COLLECTOR_Y, VIA)
+                drawing.box(METAL2, x + STUB_X - WIRE / 2, y + COLLECTOR_STUB_START,
+                            x + STUB_X + WIRE / 2, collector_y + WIRE / 2)
+                drawing.square(VIA2, x + STUB_X, collector_y, VIA)
+                base_y = y + tracks["base"][device.base]
+                drawing.square(VIA1, x + STUB_X, y + BASE_Y, VIA)
+                drawing.box(METAL2, x + STUB_X - WIRE / 2, base_y - WIRE / 2,
+                            x + STUB_X + WIRE / 2, y + BASE_STUB_START)
+                drawing.square(VIA2, x + STUB_X, base_y, VIA)
+                drawing.square(VIA2, x, y + tracks["emitter"][device.emitter], VIA)
+
+            left = min(row) * UNIT_PITCH_X - RING_X - 0.2
+            for kind, width in (("collector", WIRE), ("base", WIRE), ("emitter", EMITTER_TRACK_WIDTH)):
+                for net, offset in tracks[kind].items():
+                    self.trunk_stubs.append((net, left, y + offset, width))
+
+        for x, y in contacts:
+            drawing.square(CONT, x, y, CONTACT)
+        for x, y in ring_stacks:
+            drawing.square(VIA1, x, y, VIA)
+            drawing.box(METAL2, x - WIRE / 2, y - 0.25, x + WIRE / 2, y + 0.25)
+            drawing.square(VIA2, x, y, VIA)
+
+    # Resistor strips
+
+    def strip_cell(self, length):
+        return self.drawing.device("rhigh", w=f"{core_gen.RHIGH_WIDTH_UM:g}u", l=f"{snap(length):g}u")
+
+    def plan_strips(self, rows, below, offset):
+        """Strips side by side, bottoms into the channel below each row and tops into the one above.
+
+        In a channel shared by two rows, the lower row's stubs sit offset left of the strip centre and
+        the upper row's offset right, so that stubs from both sides never meet.
+        """
+        pitch = core_gen.RHIGH_WIDTH_UM + STRIP_GAP
+        for index, row in enumerate(rows):
+            for column, strip in enumerate(row):
+                strip.x = snap(column * pitch)
+                centre = strip.x + core_gen.RHIGH_WIDTH_UM / 2
+                strip.stubs = (Stub(centre + offset, strip.bottom, True), Stub(centre - offset, strip.top, False))
+                below[index].stubs.append(strip.stubs[0])
+                below[index + 1].stubs.append(strip.stubs[1])
+
+    def draw_strips(self, row, bottom, height):
+        """Strips centred in a band, their contact bars the pins of their stubs."""
+        for strip in row:
+            length = snap(strip.length)
+            y = snap(bottom + (height - length) / 2)
+            self.drawing.place(self.strip_cell(length), strip.x, y)
+            strip.stubs[0].pin_y = y - RHIGH_PIN
+            strip.stubs[1].pin_y = y + length + RHIGH_PIN
+
+    # Transistor fingers
+
+    def plan_fingers(self, transistors, x0, below, above):
+        """Two fingers a device in a mirrored order (A B B A), the second half turned round."""
+        order = list(transistors) + list(reversed(transistors))
+        bulks = {device.bulk for device in transistors}
+        if len(bulks) != 1:
+            raise LayoutError(f"fingers in one well need one bulk net, not {bulks}")
+        fingers = []
+        x = x0 + WELL_MARGIN
+        for index, device in enumerate(order):
+            turned = index >= len(transistors)
+            left, right = (device.drain, device.source) if turned else (device.source, device.drain)
+            finger = Finger(device, x, device.width_um / FINGERS, device.length_um)
+            finger.stubs = [Stub(x + CONTACT_COLUMN, left, True), Stub(finger.right - CONTACT_COLUMN, right, True),
+                            Stub(finger.gate_x, device.gate, False)]
+            below.stubs += finger.stubs[:2]
+            above.stubs.append(finger.stubs[2])
+            fingers.append(finger)
+            x = finger.right + FINGER_GAP
+        bulk = bulks.pop()
+        self.tie_stubs = [Stub(finger.right + FINGER_GAP / 2, bulk, True) for finger in fingers[:-1]]
+        below.stubs += self.tie_stubs
+        return fingers
+
+    def draw_fingers(self, fingers, bottom):
+        """hv PMOS fingers on one row in one well, a gate contact over each and a well tie under them."""
+        drawing = self.drawing
+        tie_y = snap(bottom + WELL_ENCLOSURE + 0.2)
+        base = snap(tie_y + 1.2)
+        left, right = fingers[0].x - 0.5, fingers[-1].right + 0.5
+        for finger in fingers:
+            cell = drawing.device("pmosHV", w=f"{finger.width:g}u", l=f"{finger.length:g}u", ng=1)
+            drawing.place(cell, finger.x, base)
+
+            # Gate contact above the channel
+            top = base + finger.width
+            drawing.box(GATPOLY, finger.x + GATE_START, top, finger.x + GATE_START + finger.length, top + 0.7)
+            drawing.square(CONT, finger.gate_x, top + 0.53, CONTACT)
+            drawing.box(METAL1, finger.gate_x - 0.3, top + 0.38, finger.gate_x + 0.3, top + 0.68)
+            drawing.box(PSD, finger.x - 0.18, top, finger.right + 0.18, top + 0.9)
+            finger.stubs[2].pin_y = top + 0.53
+
+            # Source and drain pads below the channel
+            for stub in finger.stubs[:2]:
+                drawing.box(METAL1, stub.x - 0.15, base - 0.55, stub.x + 0.15, base + 0.05)
+                stub.pin_y = base - 0.35
+
+        # Well tie along the row
+        drawing.box(ACTIV, left, tie_y - 0.2, right, tie_y + 0.2)
+        drawing.box(METAL1, left, tie_y - 0.15, right, tie_y + 0.15)
+        count = int((right - left - 0.4) / 0.6)
+        for step in range(count + 1):
+            drawing.square(CONT, left + 0.2 + step * (right - left - 0.4) / count, tie_y, CONTACT)
+        for stub in self.tie_stubs:
+            stub.pin_y = tie_y
+        well_top = base + max(finger.width for finger in fingers) + 0.9 + WELL_ENCLOSURE
+        drawing.box(NWELL, left - WELL_MARGIN, bottom, right + WELL_MARGIN, well_top)
+        drawing.box(THICK_OXIDE, left - WELL_MARGIN, bottom, right + WELL_MARGIN, well_top)
+        return well_top
+
+    # Channels and trunks
+
+    def draw_channel(self, channel, trunk_x):
+        drawing = self.drawing
+        for stub in channel.stubs:
+            track_y = channel.track_y(stub.net)
+            drawing.square(VIA1, stub.x, stub.pin_y, VIA)
+            low, high = sorted((stub.pin_y, track_y))
+            drawing.box(METAL2, stub.x - WIRE / 2, low - 0.15, stub.x + WIRE / 2, high + 0.15)
+            drawing.square(VIA2, stub.x, track_y, VIA)
+        for net, (low, high) in channel.spans.items():
+            y = channel.track_y(net)
+            if net in trunk_x:
+                self.trunk_stubs.append((net, low - 0.3, y, WIRE))
+            else:
+                drawing.box(METAL3, low - 0.3, y - WIRE / 2, high + 0.3, y + WIRE / 2)
+
+    def draw_trunks(self, trunk_x):
+        drawing = self.drawing
+        reach = {}
+        for net, left, y, width in self.trunk_stubs:
+            x = trunk_x[net]
+            drawing.box(METAL3, left, y - width / 2, x + 0.15, y + width / 2)
+            drawing.square(VIA3, x, y, VIA)
+            low, high = reach.get(net, (y, y))
+            reach[net] = (min(low, y), max(high, y))
+        for net, x in trunk_x.items():
+            if net not in reach:
+                raise LayoutError(f"net {net} reaches its trunk from nowhere")
+            low, high = reach[net]
+            drawing.box(METAL4, x - WIRE / 2, low - 0.3, x + WIRE / 2, high + 0.3)
+            if net in self.ports:
+                drawing.box(METAL4_PIN, x - WIRE / 2, high - 0.3, x + WIRE / 2, high + 0.3)
+                drawing.text(METAL4_PIN, net, x, high)
+
+    def build(self):
+        bipolars, resistors, mirror_resistors, transistors = records(self.units)
+        pitch = core_gen.RHIGH_WIDTH_UM + STRIP_GAP
+
+        # Plans, from which every channel knows its stubs
+        ratio_channels = [Channel(f"ratio_{index}") for index in range(RESISTOR_ROWS + 1)]
+        mirror_channels = [Channel("mirror_below"), Channel("mirror_above")]
+        channels = ratio_channels + mirror_channels
+        self.plan_bipolars(bipolars)
+        ratio_rows = resistor_rows(resistors, RESISTOR_ROWS)
+        mirror_row = resistor_rows(mirror_resistors, 1)[0]
+        self.plan_strips(ratio_rows, ratio_channels, 0.5)
+        self.plan_strips([mirror_row], mirror_channels, 0.0)
+        fingers = self.plan_fingers(transistors, mirror_row[-1].x + pitch + MOS_GAP, *mirror_channels)
+
+        # Trunks for the ports and for every net that meets more than one channel or row of units
+        for index, row in enumerate(self.unit_rows):
+            for device in row.values():
+                for net in (device.collector, device.base, device.emitter):
+                    self.use(net, ("units", index))
+        for channel in channels:
+            for stub in channel.stubs:
+                self.use(stub.net, channel.name)
+        external = sorted(net for net, places in self.usage.items() if len(places) > 1 or net in self.ports)
+        right_edge = TRUNK_GAP + max(self.columns * UNIT_PITCH_X, max(row[-1].x for row in ratio_rows) + pitch,
+                                     fingers[-1].right + WELL_MARGIN + WELL_ENCLOSURE)
+        trunk_x = {net: snap(right_edge + TRUNK_GAP + index * TRUNK_PITCH) for index, net in enumerate(external)}
+        for channel in channels:
+            channel.assign(set(external), right_edge)
+            channel.check()
+
+        # Mirror channel, mirror resistors beside the fingers, channel
+        y = mirror_channels[0].place(0.0)
+        band = max(strip.length for strip in mirror_row) + 1.3
+        self.draw_strips(mirror_row, y + 0.7, band)
+        well_top = self.draw_fingers(fingers, y + 0.7)
+        y = mirror_channels[1].place(max(y + 0.7 + band, well_top) + 0.7)
+
+        # Units
+        origin = snap(y + 0.6 - (RING_BOTTOM - RING_IMPLANT))
+        self.draw_bipolars(origin)
+        y = origin + (len(self.unit_rows) - 1) * UNIT_PITCH_Y + RING_TOP + RING_IMPLANT + 0.6
+
+        # Ratio resistor rows between their channels
+        for channel, row in zip(ratio_channels, ratio_rows):
+            y = channel.place(y)
+            band = max(strip.length for strip in row) + 1.3
+            self.draw_strips(row, y + 0.7, band)
+            y += 0.7 + band + 0.7
+        ratio_channels[-1].place(y)
+
+        for channel in channels:
+            self.draw_channel(channel, trunk_x)
+        self.draw_trunks(trunk_x)
+        return self.drawing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--units", type=int, default=core_gen.UNITS)
+    parser.add_argument("--output", default=str(ROOT / "build" / "gds" / "core.gds"))
+    arguments = parser.parse_args(argv)
+
+    drawing = CoreLayout(arguments.units).build()
+    output = Path(arguments.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    drawing.layout.write(str(output), options)
+    width, height = drawing.bbox()
+    print(f"core: {width:.2f} x {height:.2f} um, {width * height:.0f} um2, {output}")
+
+
+if __name__ == "__main__":
+    main()
