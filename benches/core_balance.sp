@@ -1,7 +1,7 @@
 * core_balance: base voltage at which the core's comparator pair carries equal collector currents
 
 * Core alone
-xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db core
+xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
 
 * Supply
 vdd vdd 0 {vdd}
@@ -28,10 +28,19 @@ rc4 c4_source c4 10k
 va a_source 0 1.2
 ra a_source a 1meg
 
-* Comparator mirror off, its drains returned to ground
-rg g vdd 10k
-rda da 0 1meg
-rdb db 0 1meg
+* PTAT mirror as the ptat cell runs it at 140 C: Q3's two legs reach the diode node pg through
+* their cascode, which sinks I (about 1 uA), Q4's two legs feed a load of the same current,
+* and the ladder leg I/2
+rs1 s1 pg 20k
+rpg pg 0 2meg
+rs2 s2 0 2meg
+rs3 s3 0 4meg
+
+* Comparator mirror as at balance, MA to the diode g through the swap switch and MB onto the
+* first stage's output, each at the pair's half current
+rda da g 10k
+rg g 0 4meg
+rdb db 0 4meg
 
 .control
 set num_threads=1

@@ -68,19 +68,23 @@ CHANNEL_MARGIN = 0.9
 TRUNK_PITCH = 0.8
 TRUNK_GAP = 2.0
 
-# rhigh strips, their contact bars 0.28 um beyond the body
+# Resistor strips (rhigh and rppd), their contact bars 0.28 um beyond the body
 STRIP_GAP = 1.0
-RESISTOR_ROWS = 2
-RHIGH_PIN = 0.28
+RATIO_ROWS = 2
+STRIP_PIN = 0.28
+WIDE_STRIP_OFFSET = 0.5
+SLIDE_STEP = 0.1
 
 # hv PMOS fingers, measured from the PCell's diffusion edge
 FINGERS = 2
 FINGER_GAP = 1.5
 GATE_START = 0.34
 CONTACT_COLUMN = 0.15
-WELL_MARGIN = 0.7
 WELL_ENCLOSURE = 0.62
-MOS_GAP = 4.0
+TIE_HALF = 0.2
+TIE_CLEARANCE = 0.6
+SELECT_OVERHANG = 0.18
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -115,47 +119,110 @@ class Channel:
         self.bottom = snap(bottom)
         return self.bottom + self.height()
 
-    def check(self):
-        """Stubs from both sides of a shared channel must not meet."""
+    def clashes(self):
+        """Pairs of stubs, one from each side, that would meet on Metal2, or stand too close on one net's track."""
+        found = []
         for upper in (stub for stub in self.stubs if stub.from_above):
             for lower in (stub for stub in self.stubs if not stub.from_above):
-                if abs(upper.x - lower.x) < WIRE + 0.25 and self.tracks[upper.net] <= self.tracks[lower.net]:
-                    raise LayoutError(f"stubs of {upper.net} and {lower.net} cross in channel {self.name}")
+                if abs(upper.x - lower.x) >= WIRE + 0.25:
+                    continue
+                if upper.net == lower.net:
+                    if upper.x != lower.x:
+                        found.append((upper, lower))
+                elif self.tracks[upper.net] <= self.tracks[lower.net]:
+                    found.append((upper, lower))
+        return found
+
+    def check(self):
+        for upper, lower in self.clashes():
+            raise LayoutError(f"stubs of {upper.net} and {lower.net} cross in channel {self.name} at x = {upper.x}")
 
     def track_y(self, net):
         return snap(self.bottom + CHANNEL_MARGIN + self.tracks[net] * TRACK_PITCH)
 
-    def assign(self, external, right_edge):
-        """Gives every net its own track, reusing a track once the last span on it has ended."""
-        spans = {}
+    def assign(self, trunk_x):
+        """Gives every net its own track, reusing a track once the last span on it has ended.
+
+        A net with a trunk has its track reach the trunk.
+
+        Nets reached only from below take the lowest tracks and nets reached only from above the
+        highest, so that their stubs never cross. Only nets reached from both sides can clash.
+        """
+        spans, sides = {}, {}
         for stub in self.stubs:
             low, high = spans.get(stub.net, (stub.x, stub.x))
             spans[stub.net] = (min(low, stub.x), max(high, stub.x))
+            sides.setdefault(stub.net, set()).add(stub.from_above)
         for net in spans:
-            if net in external:
-                spans[net] = (spans[net][0], right_edge)
-        ends = []
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            for index, end in enumerate(ends):
-                if end + 1.0 < low:
-                    ends[index] = high
-                    self.tracks[net] = index
-                    break
-            else:
-                ends.append(high)
-                self.tracks[net] = len(ends) - 1
+            if net in trunk_x:
+                spans[net] = (min(spans[net][0], trunk_x[net]), max(spans[net][1], trunk_x[net]))
+        self.tracks = {}
+        first = 0
+        for side in ({False}, {False, True}, {True}):
+            ends = []
+            for net in sorted((net for net in spans if sides[net] == side), key=lambda net: (spans[net][0], net)):
+                low, high = spans[net]
+                for index, end in enumerate(ends):
+                    if end + 1.0 < low:
+                        ends[index] = high
+                        self.tracks[net] = first + index
+                        break
+                else:
+                    ends.append(high)
+                    self.tracks[net] = first + len(ends) - 1
+            first += len(ends)
         self.spans = spans
 
 
 @dataclass
 class Strip:
-    """One rhigh segment standing upright, its bottom terminal on net bottom and its top on net top."""
+    """One resistor segment standing upright, its bottom terminal on net bottom and its top on net top."""
+    model: str
+    width: float
     length: float
     bottom: str = "vss"
     top: str = "vss"
     owner: str = ""
     x: float = 0.0
     stubs: tuple = ()
+
+
+@dataclass
+class StripRow:
+    """Strips side by side from x, bottoms into the channel below and tops into the one above.
+
+    Wide strips put their bottom stubs right of the centre and their top stubs left of it, so that
+    the stubs of two such rows never meet in the channel that they share.
+    """
+    strips: list
+    below: Channel
+    above: Channel
+    x: float = 0.0
+
+    @property
+    def width(self):
+        return self.strips[0].width
+
+    @property
+    def pitch(self):
+        return self.width + STRIP_GAP
+
+    @property
+    def extent(self):
+        return len(self.strips) * self.pitch - STRIP_GAP
+
+    @property
+    def longest(self):
+        return max(strip.length for strip in self.strips)
+
+    def stubs(self):
+        offset = WIDE_STRIP_OFFSET if self.width >= 2 * (WIDE_STRIP_OFFSET + VIA) else 0.0
+        for column, strip in enumerate(self.strips):
+            strip.x = snap(self.x + column * self.pitch)
+            centre = strip.x + self.width / 2
+            strip.stubs = (Stub(snap(centre + offset), strip.bottom, True), Stub(snap(centre - offset), strip.top, False))
+            yield self.below, strip.stubs[0]
+            yield self.above, strip.stubs[1]
 
 
 @dataclass
@@ -174,6 +241,31 @@ class Finger:
     @property
     def gate_x(self):
         return self.x + GATE_START + self.length / 2
+
+
+@dataclass
+class FingerRow:
+    """hv PMOS fingers in one well, sources and drains into the channel below, gates and ties above."""
+    fingers: list
+    below: Channel
+    above: Channel
+    ties: list
+
+    @property
+    def left(self):
+        return self.fingers[0].x - SELECT_OVERHANG - TIE_CLEARANCE - 2 * TIE_HALF - WELL_ENCLOSURE
+
+    @property
+    def right(self):
+        return self.fingers[-1].right + SELECT_OVERHANG + TIE_CLEARANCE + 2 * TIE_HALF + WELL_ENCLOSURE
+
+    def stubs(self):
+        for finger in self.fingers:
+            yield self.below, finger.stubs[0]
+            yield self.below, finger.stubs[1]
+            yield self.above, finger.stubs[2]
+        for stub in self.ties:
+            yield self.above, stub
 
 
 class Drawing:
@@ -229,30 +321,53 @@ class Drawing:
         return box.width(), box.height()
 
 
+
 # Grouping of the generator's records
 
-def records(units):
-    bipolars, resistors, mirror_resistors, transistors = [], [], [], []
-    for section in core_gen.design(units):
-        has_mos = any(isinstance(device, core_gen.Mos) for device in section.devices)
+@dataclass
+class Records:
+    bipolars: list
+    ratio: list
+    comparator: list
+    legs: list
+
+
+def records(core_units=core_gen.CORE_UNITS, comparator_units=core_gen.COMPARATOR_UNITS):
+    """The records by how they are drawn: units, ratio strips, comparator strips, and each gate's legs.
+
+    A leg group holds the transistors on one gate and, in the same order, the rppd string on each source.
+    """
+    bipolars, rhigh, degeneration, transistors = [], [], [], []
+    for section in core_gen.design(core_units, comparator_units):
         for device in section.devices:
             if isinstance(device, core_gen.Bipolar):
                 bipolars.append(device)
-            elif isinstance(device, core_gen.Resistor):
-                (mirror_resistors if has_mos else resistors).append(device)
+            elif isinstance(device, core_gen.Resistor) and device.model == "rhigh":
+                rhigh.append(device)
+            elif isinstance(device, core_gen.Resistor) and device.model == "rppd":
+                degeneration.append(device)
             elif isinstance(device, core_gen.Mos):
                 transistors.append(device)
             else:
                 raise LayoutError(f"no drawing for {device!r}")
-    return bipolars, resistors, mirror_resistors, transistors
 
-
-def ports(units):
-    """The core subcircuit's ports, from the netlist that the generator writes."""
-    for line in core_gen.netlist(units).splitlines():
-        if line.startswith(".subckt core "):
-            return line.split()[2:]
-    raise LayoutError("the generator's netlist has no .subckt core line")
+    ratio = [device for device in rhigh if device.width_um == core_gen.RATIO_UNIT_W_UM]
+    comparator = [device for device in rhigh if device.width_um != core_gen.RATIO_UNIT_W_UM]
+    gates = {}
+    for device in transistors:
+        gates.setdefault(device.gate, []).append(device)
+    legs = []
+    for group in gates.values():
+        sources = []
+        for device in group:
+            found = [resistor for resistor in degeneration if resistor.node_b == device.source]
+            if len(found) != 1:
+                raise LayoutError(f"{device.name} has {len(found)} source strings")
+            sources += found
+        legs.append((group, sources))
+    if sum(len(sources) for _, sources in legs) != len(degeneration):
+        raise LayoutError("an rppd string serves no transistor")
+    return Records(bipolars, ratio, comparator, legs)
 
 
 def bipolar_arrays(bipolars):
@@ -352,57 +467,79 @@ def interleave(counts):
     return left + middle + left[::-1]
 
 
-def resistor_rows(resistors, rows):
-    """Strips of every resistor, split over rows and chained so that each part ends where the next starts.
+def resistor_rows(resistors, rows, end_at_top=False):
+    """Strips of every resistor string, split over rows and chained so that each part ends where the next starts.
 
-    A part in row r runs from the channel below or above it, and the link to the part in row r + 1
-    goes through the channel between the two rows, so row r's part must end at its top.
+    A resistor's strings follow one another, the first half of its segments in the first row. A part
+    that goes on in the next row ends at its top, in the channel between the two rows, and goes on
+    from the bottom there. With end_at_top, a string that lies in one row ends at its top.
     """
-    parts = []
-    for resistor in resistors:
-        counts = [resistor.segments // rows + (1 if index < resistor.segments % rows else 0) for index in range(rows)]
-        parts.append((resistor, counts))
     if rows > 2:
         raise LayoutError("more than two rows of strips need links across a row")
+    widths = {resistor.width_um for resistor in resistors}
+    models = {resistor.model for resistor in resistors}
+    if len(widths) != 1 or len(models) != 1:
+        raise LayoutError(f"one row of strips needs one width and one model, not {widths} {models}")
+    width, model = widths.pop(), models.pop()
 
-    strips = [[] for _ in range(rows)]
+    segments, counts = {}, {}
+    for resistor in resistors:
+        segments[resistor.name] = [(string, index) for string in core_gen.strings_of(resistor)
+                                   for index in range(len(string.lengths))]
+        total = len(segments[resistor.name])
+        counts[resistor.name] = [total // rows + (1 if row < total % rows else 0) for row in range(rows)]
+    longest = max(length for resistor in resistors for string in core_gen.strings_of(resistor)
+                  for length in string.lengths)
+
+    strips = []
     for row in range(rows):
-        order = interleave([(resistor.name, counts[row]) for resistor, counts in parts if counts[row]])
-        longest = max(resistor.length_um for resistor, counts in parts if counts[row])
-        strips[row] = [Strip(longest)] + [Strip(longest, owner=name) for name in order] + [Strip(longest)]
+        order = interleave([(name, counts[name][row]) for name in counts if counts[name][row]])
+        strips.append([Strip(model, width, longest)] + [Strip(model, width, longest, owner=name) for name in order]
+                      + [Strip(model, width, longest)])
 
-    for resistor, counts in parts:
-        nodes = [resistor.node_a] + [f"{resistor.name}_{index}" for index in range(1, resistor.segments)] + [resistor.node_b]
-        segment = 0
+    for resistor in resistors:
+        sequence = iter(segments[resistor.name])
         for row in range(rows):
             places = [strip for strip in strips[row] if strip.owner == resistor.name]
             if row % 2:
                 places.reverse()
-            if not places:
-                continue
-            later = any(counts[row + 1:])
-            if row > 0:
-                start_at_bottom = True
-            else:
-                start_at_bottom = not later or (len(places) - 1) % 2 == 0
-            for index, strip in enumerate(places):
-                at_bottom = start_at_bottom if index % 2 == 0 else not start_at_bottom
-                first, second = nodes[segment], nodes[segment + 1]
-                strip.length = resistor.length_um
-                strip.bottom, strip.top = (first, second) if at_bottom else (second, first)
-                segment += 1
-        if segment != resistor.segments:
-            raise LayoutError(f"{resistor.name}: {segment} strips drawn for {resistor.segments} segments")
+            part = [next(sequence) for _ in places]
+            runs = []
+            for string, index in part:
+                if runs and runs[-1][0] is string:
+                    runs[-1][1].append(index)
+                else:
+                    runs.append((string, [index]))
+            place = iter(places)
+            for string, indices in runs:
+                goes_on = indices[-1] < len(string.lengths) - 1
+                came_from = indices[0] > 0
+                odd = len(indices) % 2 == 1
+                if goes_on and came_from and not odd:
+                    raise LayoutError(f"{string.prefix} crosses a row with an even part")
+                if goes_on and not came_from:
+                    start_at_bottom = odd
+                elif came_from or not end_at_top:
+                    start_at_bottom = True
+                else:
+                    start_at_bottom = odd
+                for step, index in enumerate(indices):
+                    strip = next(place)
+                    first, second = string.nodes[index], string.nodes[index + 1]
+                    at_bottom = start_at_bottom if step % 2 == 0 else not start_at_bottom
+                    strip.length = string.lengths[index]
+                    strip.bottom, strip.top = (first, second) if at_bottom else (second, first)
+        if next(sequence, None) is not None:
+            raise LayoutError(f"{resistor.name}: more segments than strips")
     return strips
 
 
 class CoreLayout:
-    def __init__(self, units):
-        self.units = units
-        self.ports = ports(units)
+    def __init__(self, core_units=core_gen.CORE_UNITS, comparator_units=core_gen.COMPARATOR_UNITS):
+        self.records = records(core_units, comparator_units)
+        self.ports = list(core_gen.PORTS)
         self.drawing = Drawing()
         self.trunk_stubs = []
-        self.tie_stubs = []
         self.usage = {}
 
     def use(self, net, place):
@@ -484,7 +621,7 @@ class CoreLayout:
             left = min(row) * UNIT_PITCH_X - RING_X - 0.2
             for kind, width in (("collector", WIRE), ("base", WIRE), ("emitter", EMITTER_TRACK_WIDTH)):
                 for net, offset in tracks[kind].items():
-                    self.trunk_stubs.append((net, left, y + offset, width))
+                    self.trunk_stubs.append((net, left, left, y + offset, width))
 
         for x, y in contacts:
             drawing.square(CONT, x, y, CONTACT)
@@ -495,65 +632,63 @@ class CoreLayout:
 
     # Resistor strips
 
-    def strip_cell(self, length):
-        return self.drawing.device("rhigh", w=f"{core_gen.RHIGH_WIDTH_UM:g}u", l=f"{snap(length):g}u")
-
-    def plan_strips(self, rows, below, offset):
-        """Strips side by side, bottoms into the channel below each row and tops into the one above.
-
-        In a channel shared by two rows, the lower row's stubs sit offset left of the strip centre and
-        the upper row's offset right, so that stubs from both sides never meet.
-        """
-        pitch = core_gen.RHIGH_WIDTH_UM + STRIP_GAP
-        for index, row in enumerate(rows):
-            for column, strip in enumerate(row):
-                strip.x = snap(column * pitch)
-                centre = strip.x + core_gen.RHIGH_WIDTH_UM / 2
-                strip.stubs = (Stub(centre + offset, strip.bottom, True), Stub(centre - offset, strip.top, False))
-                below[index].stubs.append(strip.stubs[0])
-                below[index + 1].stubs.append(strip.stubs[1])
+    # Resistor strips
 
     def draw_strips(self, row, bottom, height):
         """Strips centred in a band, their contact bars the pins of their stubs."""
-        for strip in row:
+        for strip in row.strips:
             length = snap(strip.length)
             y = snap(bottom + (height - length) / 2)
-            self.drawing.place(self.strip_cell(length), strip.x, y)
-            strip.stubs[0].pin_y = y - RHIGH_PIN
-            strip.stubs[1].pin_y = y + length + RHIGH_PIN
+            cell = self.drawing.device(strip.model, w=f"{strip.width:g}u", l=f"{length:g}u")
+            self.drawing.place(cell, strip.x, y)
+            strip.stubs[0].pin_y = y - STRIP_PIN
+            strip.stubs[1].pin_y = y + length + STRIP_PIN
 
     # Transistor fingers
 
-    def plan_fingers(self, transistors, x0, below, above):
-        """Two fingers a device in a mirrored order (A B B A), the second half turned round."""
-        order = list(transistors) + list(reversed(transistors))
-        bulks = {device.bulk for device in transistors}
+    def plan_fingers(self, legs, below, above):
+        """Each gate's devices in a mirrored order, two fingers a device (A B C C B A), the second half turned round."""
+        bulks = {device.bulk for transistors, _ in legs for device in transistors}
         if len(bulks) != 1:
             raise LayoutError(f"fingers in one well need one bulk net, not {bulks}")
-        fingers = []
-        x = x0 + WELL_MARGIN
-        for index, device in enumerate(order):
-            turned = index >= len(transistors)
-            left, right = (device.drain, device.source) if turned else (device.source, device.drain)
-            finger = Finger(device, x, device.width_um / FINGERS, device.length_um)
-            finger.stubs = [Stub(x + CONTACT_COLUMN, left, True), Stub(finger.right - CONTACT_COLUMN, right, True),
-                            Stub(finger.gate_x, device.gate, False)]
-            below.stubs += finger.stubs[:2]
-            above.stubs.append(finger.stubs[2])
-            fingers.append(finger)
-            x = finger.right + FINGER_GAP
+        fingers, groups = [], []
+        x = WELL_ENCLOSURE + 2 * TIE_HALF + TIE_CLEARANCE + SELECT_OVERHANG
+        for transistors, _ in legs:
+            order = list(transistors) + list(reversed(transistors))
+            group = []
+            for index, device in enumerate(order):
+                turned = index >= len(transistors)
+                left, right = (device.drain, device.source) if turned else (device.source, device.drain)
+                finger = Finger(device, x, device.width_um / FINGERS, device.length_um)
+                finger.stubs = [Stub(snap(x + CONTACT_COLUMN), left, True),
+                                Stub(snap(finger.right - CONTACT_COLUMN), right, True),
+                                Stub(snap(finger.gate_x), device.gate, False)]
+                group.append(finger)
+                x = finger.right + FINGER_GAP
+            fingers += group
+            groups.append(group)
         bulk = bulks.pop()
-        self.tie_stubs = [Stub(finger.right + FINGER_GAP / 2, bulk, True) for finger in fingers[:-1]]
-        below.stubs += self.tie_stubs
-        return fingers
+        ties = [Stub(snap(finger.right + FINGER_GAP / 2), bulk, False) for finger in fingers[:-1]]
+        return FingerRow(fingers, below, above, ties), groups
 
-    def draw_fingers(self, fingers, bottom):
-        """hv PMOS fingers on one row in one well, a gate contact over each and a well tie under them."""
+    def tie(self, x0, y0, x1, y1):
+        """A well tie strip of Activ and Metal1 from one centre point to another, contacts along it."""
         drawing = self.drawing
-        tie_y = snap(bottom + WELL_ENCLOSURE + 0.2)
-        base = snap(tie_y + 1.2)
-        left, right = fingers[0].x - 0.5, fingers[-1].right + 0.5
-        for finger in fingers:
+        left, right, bottom, top = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+        drawing.box(ACTIV, left - TIE_HALF, bottom - TIE_HALF, right + TIE_HALF, top + TIE_HALF)
+        drawing.box(METAL1, left - WIRE / 2, bottom - WIRE / 2, right + WIRE / 2, top + WIRE / 2)
+        count = max(1, int(max(right - left, top - bottom) / 0.6))
+        for step in range(count + 1):
+            drawing.square(CONT, x0 + step * (x1 - x0) / count, y0 + step * (y1 - y0) / count, CONTACT)
+
+    def draw_fingers(self, row, bottom):
+        """hv PMOS fingers in one well inside a ring of well ties, a gate contact over each finger."""
+        drawing = self.drawing
+        tie_bottom = snap(bottom + WELL_ENCLOSURE + TIE_HALF)
+
+        # The PCell's pSD reaches 0.4 um below its diffusion
+        base = snap(tie_bottom + TIE_HALF + TIE_CLEARANCE + 0.4)
+        for finger in row.fingers:
             cell = drawing.device("pmosHV", w=f"{finger.width:g}u", l=f"{finger.length:g}u", ng=1)
             drawing.place(cell, finger.x, base)
 
@@ -562,7 +697,7 @@ class CoreLayout:
             drawing.box(GATPOLY, finger.x + GATE_START, top, finger.x + GATE_START + finger.length, top + 0.7)
             drawing.square(CONT, finger.gate_x, top + 0.53, CONTACT)
             drawing.box(METAL1, finger.gate_x - 0.3, top + 0.38, finger.gate_x + 0.3, top + 0.68)
-            drawing.box(PSD, finger.x - 0.18, top, finger.right + 0.18, top + 0.9)
+            drawing.box(PSD, finger.x - SELECT_OVERHANG, top, finger.right + SELECT_OVERHANG, top + 0.9)
             finger.stubs[2].pin_y = top + 0.53
 
             # Source and drain pads below the channel
@@ -570,20 +705,42 @@ class CoreLayout:
                 drawing.box(METAL1, stub.x - 0.15, base - 0.55, stub.x + 0.15, base + 0.05)
                 stub.pin_y = base - 0.35
 
-        # Well tie along the row
-        drawing.box(ACTIV, left, tie_y - 0.2, right, tie_y + 0.2)
-        drawing.box(METAL1, left, tie_y - 0.15, right, tie_y + 0.15)
-        count = int((right - left - 0.4) / 0.6)
-        for step in range(count + 1):
-            drawing.square(CONT, left + 0.2 + step * (right - left - 0.4) / count, tie_y, CONTACT)
-        for stub in self.tie_stubs:
-            stub.pin_y = tie_y
-        well_top = base + max(finger.width for finger in fingers) + 0.9 + WELL_ENCLOSURE
-        drawing.box(NWELL, left - WELL_MARGIN, bottom, right + WELL_MARGIN, well_top)
-        drawing.box(THICK_OXIDE, left - WELL_MARGIN, bottom, right + WELL_MARGIN, well_top)
+        # Ring of well ties
+        tie_top = snap(base + max(finger.width for finger in row.fingers) + 0.9 + TIE_CLEARANCE + TIE_HALF)
+        tie_left = row.left + WELL_ENCLOSURE + TIE_HALF
+        tie_right = row.right - WELL_ENCLOSURE - TIE_HALF
+        self.tie(tie_left, tie_bottom, tie_right, tie_bottom)
+        self.tie(tie_left, tie_top, tie_right, tie_top)
+        self.tie(tie_left, tie_bottom, tie_left, tie_top)
+        self.tie(tie_right, tie_bottom, tie_right, tie_top)
+        for stub in row.ties:
+            stub.pin_y = tie_top
+
+        well_top = tie_top + TIE_HALF + WELL_ENCLOSURE
+        drawing.box(NWELL, row.left, bottom, row.right, well_top)
+        drawing.box(THICK_OXIDE, row.left, bottom, row.right, well_top)
         return well_top
 
     # Channels and trunks
+
+    def gather(self, rows, channels):
+        for channel in channels:
+            channel.stubs = []
+        for row in rows:
+            for channel, stub in row.stubs():
+                channel.stubs.append(stub)
+
+    def slide(self, row, rows, channels, trunk_x):
+        """Moves a row of strips right in small steps until no stubs cross in its channels."""
+        start = row.x
+        for step in range(round(row.pitch / SLIDE_STEP) + 1):
+            row.x = snap(start + step * SLIDE_STEP)
+            self.gather(rows, channels)
+            for channel in channels:
+                channel.assign(trunk_x)
+            if not row.below.clashes() and not row.above.clashes():
+                return
+        raise LayoutError(f"no place for the strips of {row.strips[1].owner} where their stubs miss the others")
 
     def draw_channel(self, channel, trunk_x):
         drawing = self.drawing
@@ -596,16 +753,16 @@ class CoreLayout:
         for net, (low, high) in channel.spans.items():
             y = channel.track_y(net)
             if net in trunk_x:
-                self.trunk_stubs.append((net, low - 0.3, y, WIRE))
+                self.trunk_stubs.append((net, low - 0.3, high + 0.3, y, WIRE))
             else:
                 drawing.box(METAL3, low - 0.3, y - WIRE / 2, high + 0.3, y + WIRE / 2)
 
     def draw_trunks(self, trunk_x):
         drawing = self.drawing
         reach = {}
-        for net, left, y, width in self.trunk_stubs:
+        for net, left, right, y, width in self.trunk_stubs:
             x = trunk_x[net]
-            drawing.box(METAL3, left, y - width / 2, x + 0.15, y + width / 2)
+            drawing.box(METAL3, min(left, x - 0.15), y - width / 2, max(right, x + 0.15), y + width / 2)
             drawing.square(VIA3, x, y, VIA)
             low, high = reach.get(net, (y, y))
             reach[net] = (min(low, y), max(high, y))
@@ -619,52 +776,71 @@ class CoreLayout:
                 drawing.text(METAL4_PIN, net, x, high)
 
     def build(self):
-        bipolars, resistors, mirror_resistors, transistors = records(self.units)
-        pitch = core_gen.RHIGH_WIDTH_UM + STRIP_GAP
+        records = self.records
+        legs_channels = [Channel("legs_below"), Channel("legs_middle"), Channel("legs_above")]
+        ratio_channels = [Channel(f"ratio_{index}") for index in range(RATIO_ROWS + 2)]
+        channels = legs_channels + ratio_channels
 
         # Plans, from which every channel knows its stubs
-        ratio_channels = [Channel(f"ratio_{index}") for index in range(RESISTOR_ROWS + 1)]
-        mirror_channels = [Channel("mirror_below"), Channel("mirror_above")]
-        channels = ratio_channels + mirror_channels
-        self.plan_bipolars(bipolars)
-        ratio_rows = resistor_rows(resistors, RESISTOR_ROWS)
-        mirror_row = resistor_rows(mirror_resistors, 1)[0]
-        self.plan_strips(ratio_rows, ratio_channels, 0.5)
-        self.plan_strips([mirror_row], mirror_channels, 0.0)
-        fingers = self.plan_fingers(transistors, mirror_row[-1].x + pitch + MOS_GAP, *mirror_channels)
+        self.plan_bipolars(records.bipolars)
+        finger_row, groups = self.plan_fingers(records.legs, *legs_channels[1:])
+        self.finger_row = finger_row
+        source_rows = []
+        for (_, sources), group in zip(records.legs, groups):
+            row = StripRow(resistor_rows(sources, 1, end_at_top=True)[0], *legs_channels[:2])
+            row.x = snap((group[0].x + group[-1].right - row.extent) / 2)
+            source_rows.append(row)
+        ratio_rows = [StripRow(strips, ratio_channels[index], ratio_channels[index + 1])
+                      for index, strips in enumerate(resistor_rows(records.ratio, RATIO_ROWS))]
+        comparator_row = StripRow(resistor_rows(records.comparator, 1)[0], *ratio_channels[-2:])
+        strip_rows = source_rows + ratio_rows + [comparator_row]
+        rows = strip_rows + [finger_row]
 
         # Trunks for the ports and for every net that meets more than one channel or row of units
         for index, row in enumerate(self.unit_rows):
             for device in row.values():
                 for net in (device.collector, device.base, device.emitter):
                     self.use(net, ("units", index))
+        self.gather(rows, channels)
         for channel in channels:
             for stub in channel.stubs:
                 self.use(stub.net, channel.name)
-        external = sorted(net for net, places in self.usage.items() if len(places) > 1 or net in self.ports)
-        right_edge = TRUNK_GAP + max(self.columns * UNIT_PITCH_X, max(row[-1].x for row in ratio_rows) + pitch,
-                                     fingers[-1].right + WELL_MARGIN + WELL_ENCLOSURE)
-        trunk_x = {net: snap(right_edge + TRUNK_GAP + index * TRUNK_PITCH) for index, net in enumerate(external)}
+        external = [net for net, places in self.usage.items() if len(places) > 1 or net in self.ports]
+
+        # Trunks on Metal4 beside the units, over the strips and fingers, the nets of most rows nearest
+        def rows_of_units(net):
+            return sum(1 for place in self.usage[net] if isinstance(place, tuple))
+
+        external.sort(key=lambda net: (-rows_of_units(net), net))
+        trunk_x = {net: snap(self.columns * UNIT_PITCH_X + TRUNK_GAP + index * TRUNK_PITCH)
+                   for index, net in enumerate(external)}
+
+        # Rows of strips whose stubs share a channel with another row's
+        for row in source_rows + [comparator_row]:
+            self.slide(row, rows, channels, trunk_x)
+        self.gather(rows, channels)
         for channel in channels:
-            channel.assign(set(external), right_edge)
+            channel.assign(trunk_x)
             channel.check()
 
-        # Mirror channel, mirror resistors beside the fingers, channel
-        y = mirror_channels[0].place(0.0)
-        band = max(strip.length for strip in mirror_row) + 1.3
-        self.draw_strips(mirror_row, y + 0.7, band)
-        well_top = self.draw_fingers(fingers, y + 0.7)
-        y = mirror_channels[1].place(max(y + 0.7 + band, well_top) + 0.7)
+        # Source strings, their channel, the fingers and the channel over them
+        y = legs_channels[0].place(0.0)
+        band = max(row.longest for row in source_rows) + 1.3
+        for row in source_rows:
+            self.draw_strips(row, y + 0.7, band)
+        y = legs_channels[1].place(y + 0.7 + band + 0.7)
+        well_top = self.draw_fingers(finger_row, y + 0.7)
+        y = legs_channels[2].place(well_top + 0.7)
 
         # Units
         origin = snap(y + 0.6 - (RING_BOTTOM - RING_IMPLANT))
         self.draw_bipolars(origin)
         y = origin + (len(self.unit_rows) - 1) * UNIT_PITCH_Y + RING_TOP + RING_IMPLANT + 0.6
 
-        # Ratio resistor rows between their channels
-        for channel, row in zip(ratio_channels, ratio_rows):
+        # Ratio rows and the comparator's row between their channels
+        for channel, row in zip(ratio_channels, ratio_rows + [comparator_row]):
             y = channel.place(y)
-            band = max(strip.length for strip in row) + 1.3
+            band = row.longest + 1.3
             self.draw_strips(row, y + 0.7, band)
             y += 0.7 + band + 0.7
         ratio_channels[-1].place(y)
@@ -677,11 +853,10 @@ class CoreLayout:
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--units", type=int, default=core_gen.UNITS)
     parser.add_argument("--output", default=str(ROOT / "build" / "gds" / "core.gds"))
     arguments = parser.parse_args(argv)
 
-    drawing = CoreLayout(arguments.units).build()
+    drawing = CoreLayout().build()
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
