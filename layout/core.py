@@ -478,9 +478,10 @@ def resistor_rows(resistors, rows, end_at_top=False):
         raise LayoutError("more than two rows of strips need links across a row")
     widths = {resistor.width_um for resistor in resistors}
     models = {resistor.model for resistor in resistors}
-    if len(widths) != 1 or len(models) != 1:
-        raise LayoutError(f"one row of strips needs one width and one model, not {widths} {models}")
-    width, model = widths.pop(), models.pop()
+    bulks = {resistor.bulk for resistor in resistors}
+    if len(widths) != 1 or len(models) != 1 or len(bulks) != 1:
+        raise LayoutError(f"one row of strips needs one width, model and bulk, not {widths} {models} {bulks}")
+    width, model, bulk = widths.pop(), models.pop(), bulks.pop()
 
     segments, counts = {}, {}
     for resistor in resistors:
@@ -494,8 +495,9 @@ def resistor_rows(resistors, rows, end_at_top=False):
     strips = []
     for row in range(rows):
         order = interleave([(name, counts[name][row]) for name in counts if counts[name][row]])
-        strips.append([Strip(model, width, longest)] + [Strip(model, width, longest, owner=name) for name in order]
-                      + [Strip(model, width, longest)])
+        dummy = dict(bottom=bulk, top=bulk)
+        strips.append([Strip(model, width, longest, **dummy)] + [Strip(model, width, longest, owner=name) for name in order]
+                      + [Strip(model, width, longest, **dummy)])
 
     for resistor in resistors:
         sequence = iter(segments[resistor.name])
@@ -828,8 +830,12 @@ class CoreLayout:
         band = max(row.longest for row in source_rows) + 1.3
         for row in source_rows:
             self.draw_strips(row, y + 0.7, band)
+        strings_bottom = y + 0.2
         y = legs_channels[1].place(y + 0.7 + band + 0.7)
         well_top = self.draw_fingers(finger_row, y + 0.7)
+
+        # The legs' well reaches down over their strings, whose bulk is then vdd as in the netlist
+        self.drawing.box(NWELL, finger_row.left, strings_bottom, finger_row.right, y + 0.7)
         y = legs_channels[2].place(well_top + 0.7)
 
         # Units
