@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff layout layout-plot clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff layout clean
 
 all: main
 
@@ -45,10 +45,6 @@ codes:
 layout:
 	$(PYTHON) layout/core.py --output $(BUILD)/gds/core.gds
 	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
-
-# doc/core_layout.png, committed, drawn from the GDS that make layout writes
-layout-plot: layout
-	klayout -zz -r doc/plot_core_layout.py -rd gds=$(BUILD)/gds/core.gds -rd png=doc/core_layout.png
 
 transfer:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical

@@ -1,6 +1,9 @@
 """Placement rules of the core layout script, and the drawn core against the generator's records."""
 
+import shutil
+import subprocess
 import sys
+import tempfile
 import unittest
 from collections import Counter
 from pathlib import Path
@@ -10,6 +13,8 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import core  # noqa: E402
 import core_gen  # noqa: E402
+import klayout.db as db  # noqa: E402
+import rules  # noqa: E402
 
 
 def centroid(plan, device):
@@ -137,6 +142,18 @@ class StripChainTest(unittest.TestCase):
             for strip in (row[0], row[-1]):
                 self.assertEqual((strip.owner, strip.bottom, strip.top), ("", "vss", "vss"))
 
+    def test_source_rows_end_in_dummies_on_their_bulk(self):
+        for _, sources in core.records().legs:
+            row = core.resistor_rows(sources, 1, end_at_top=True)[0]
+            for strip in (row[0], row[-1]):
+                self.assertEqual((strip.owner, strip.bottom, strip.top), ("", "vdd", "vdd"))
+
+    def test_mixed_bulks_are_refused(self):
+        substrate = core_gen.Resistor("ra", "p", "n", 1, 2, 1.0, 10.0, model="rppd")
+        well = core_gen.Resistor("rb", "p", "n", 1, 2, 1.0, 10.0, model="rppd", bulk="vdd")
+        with self.assertRaises(core.LayoutError):
+            core.resistor_rows([substrate, well], 1)
+
     def test_mixed_widths_are_refused(self):
         narrow = core_gen.Resistor("ra", "p", "n", 1, 2, 1.0, 10.0)
         wide = core_gen.Resistor("rb", "p", "n", 1, 2, 3.0, 10.0)
@@ -240,10 +257,49 @@ class DrawnCoreTest(unittest.TestCase):
                 self.assertAlmostEqual(mean(finger.gate_x for finger in fingers if finger.device is device), centre,
                                        places=6, msg=device.name)
 
+    def region(self, pair):
+        index = self.layout.find_layer(*pair)
+        return db.Region(self.drawing.top.begin_shapes_rec(index)).merged()
+
+    def test_rppd_strings_lie_in_the_well_and_rhigh_outside(self):
+        well = self.region(core.NWELL)
+        for instance in self.drawing.top.each_inst():
+            name = self.layout.cell(instance.cell_index).name
+            if name.startswith(("rppd", "rhigh")):
+                body = db.Region(instance.bbox())
+                inside = (body - well).is_empty()
+                self.assertEqual(inside, name.startswith("rppd"), name)
+
+    def test_drawn_core_meets_both_rules(self):
+        with tempfile.TemporaryDirectory() as folder:
+            gds = Path(folder) / "core.gds"
+            self.layout.write(str(gds))
+            results = rules.check(gds)
+        self.assertEqual({result.rule: result.violations for result in results if result.violations}, {})
+
     def test_every_port_labelled_once_on_metal4(self):
         layer = self.layout.find_layer(*core.METAL4_PIN)
         labels = [shape.text.string for shape in self.drawing.top.shapes(layer).each() if shape.is_text()]
         self.assertEqual(sorted(labels), sorted(core_gen.PORTS))
+
+
+class PlantedFaultTest(unittest.TestCase):
+    def test_rings_without_contacts_fail_the_tie_reach(self):
+        patch = ROOT / "tests" / "faults" / "layout_untied_rings.patch"
+        self.assertIn("deliberate test bug", patch.read_text().splitlines()[0].lower())
+        with tempfile.TemporaryDirectory() as folder:
+            copy = Path(folder)
+            (copy / "layout").mkdir()
+            (copy / "circuits").mkdir()
+            shutil.copy(ROOT / "layout" / "core.py", copy / "layout" / "core.py")
+            shutil.copy(ROOT / "circuits" / "core_gen.py", copy / "circuits" / "core_gen.py")
+            subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+            gds = copy / "core.gds"
+            subprocess.run([sys.executable, str(copy / "layout" / "core.py"), "--output", str(gds)],
+                           check=True, capture_output=True)
+            results = {result.rule: result for result in rules.check(gds)}
+        self.assertEqual(results["LU.b"].violations, 1216)
+        self.assertEqual(results["M1.e"].violations, 0)
 
 
 if __name__ == "__main__":
