@@ -634,8 +634,6 @@ class CoreLayout:
 
     # Resistor strips
 
-    # Resistor strips
-
     def draw_strips(self, row, bottom, height):
         """Strips centred in a band, their contact bars the pins of their stubs."""
         for strip in row.strips:
