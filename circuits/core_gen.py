@@ -178,8 +178,9 @@ def resistor_lines(device):
     lines = []
     for string in strings_of(device):
         for index, length in enumerate(string.lengths):
+            first, second = string.nodes[index], string.nodes[index + 1]
             lines.append(
-                f"x{string.prefix}_{index} {string.nodes[index]} {string.nodes[index + 1]} {device.bulk} {device.model} "
+                f"x{string.prefix}_{index} {first} {second} {device.bulk} {device.model} "
                 f"w={device.width_um:g}u l={length:.3f}u b=0"
             )
     return lines

@@ -495,9 +495,8 @@ def resistor_rows(resistors, rows, end_at_top=False):
     strips = []
     for row in range(rows):
         order = interleave([(name, counts[name][row]) for name in counts if counts[name][row]])
-        dummy = dict(bottom=bulk, top=bulk)
-        strips.append([Strip(model, width, longest, **dummy)] + [Strip(model, width, longest, owner=name) for name in order]
-                      + [Strip(model, width, longest, **dummy)])
+        ends = [Strip(model, width, longest, bottom=bulk, top=bulk) for _ in range(2)]
+        strips.append(ends[:1] + [Strip(model, width, longest, owner=name) for name in order] + ends[1:])
 
     for resistor in resistors:
         sequence = iter(segments[resistor.name])
