@@ -53,7 +53,7 @@ transfer:
 vtr trim_step:
 	$(SIGNOFF) sim benches/design.toml $@ --corner typical
 
-signoff: rtl netlists
+signoff: rtl netlists layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

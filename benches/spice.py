@@ -55,7 +55,7 @@ class Session:
     """Loads a deck once, then runs operating points and reads node voltages."""
 
     def __init__(self, deck_lines, log_path=None):
-        self.log = open(log_path, "w") if log_path else None
+        self.log = open(log_path, "w", buffering=1) if log_path else None
         self.errors = []
         self.library = ctypes.CDLL(_library_path())
         self._print = _PRINT(self._on_print)

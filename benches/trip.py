@@ -1,4 +1,4 @@
-"""Trip bench: calibration by operating points, then trip and release by bisection in temperature."""
+"""Trip bench: calibration by operating points, then trip and release from the comparator's flip in temperature."""
 
 import argparse
 import os
@@ -11,30 +11,56 @@ import calibration  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "swap", "cal", "hold")
+CODE_CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "swap")
+CONTROLS = CODE_CONTROLS + ("cal", "hold")
+SWAP_STEP = 1 << calibration.CODE_BITS
 SEARCH_LOW_C = 80.0
 SEARCH_HIGH_C = 175.0
-SEARCH_TOLERANCE_C = 0.05
+SEARCH_STEP_C = 5.0
+
+# Knob in series with the comparator's A input: at each of two temperatures around an edge, the
+# knob voltage that flips the comparator. A millivolt is about a third of a kelvin, so 30 mV
+# reaches 10 C from the guess, and quarter-millivolt steps place the flip within 0.05 C.
+KNOB_RANGE_V = 0.03
+KNOB_STEP_V = 0.00025
+EDGE_SPAN_C = 2.0
+EDGE_GUESS = {"trip": 140.0, "release": 120.0}
 
 
 def held_top_level(text):
-    """The top level with the ladder gate brought out as a port, so a bench can hold the switch."""
+    """The top level with the ladder gate brought out as a port, and the knob before the comparator's A input."""
     lines = []
     for line in text.splitlines():
-        if line.lower().startswith(".subckt tomtrip "):
+        lowered = line.lower()
+        if lowered.startswith(".subckt tomtrip "):
             line = line.replace(".subckt tomtrip ", ".subckt tomtrip_held ", 1) + " ladder_gate"
-        elif line.lower().startswith(".ends"):
+        elif lowered.startswith(".ends"):
+            lines.append("vknob a_knob a dc 0")
             line = ".ends tomtrip_held"
-        elif line.lower().startswith("xladder "):
+        elif lowered.startswith("xladder "):
             fields = line.split()
             if fields[3] != "cmp_b":
                 raise spice.SpiceError(f"unexpected ladder instance: {line}")
             fields[3] = "ladder_gate"
             line = " ".join(fields)
+        elif lowered.startswith("xcomparator "):
+            fields = line.split()
+            if fields[3] != "a":
+                raise spice.SpiceError(f"unexpected comparator instance: {line}")
+            fields[3] = "a_knob"
+            line = " ".join(fields)
         lines.append(line)
-    if not any(line.startswith("xladder ") and "ladder_gate" in line for line in lines):
-        raise spice.SpiceError("no ladder instance in the top level")
+    for name, node in (("xladder", "ladder_gate"), ("xcomparator", "a_knob")):
+        if not any(line.startswith(name + " ") and node in line.split() for line in lines):
+            raise spice.SpiceError(f"no {name} instance in the top level")
     return lines
+
+
+def code_source(name, bit, vdd_logic):
+    """A control drive that follows one bit of the code node, so one sweep walks every code."""
+    weight = 1 << bit
+    return (f"b{name} {name}_drive 0 v = {vdd_logic} * (floor((v(code) + 0.5) / {weight})"
+            f" - 2 * floor((v(code) + 0.5) / {2 * weight}))")
 
 
 def bench_deck(environment, held):
@@ -54,8 +80,14 @@ def bench_deck(environment, held):
         lines.append("xdut vdd vdd_logic 0 " + " ".join(CONTROLS) + " otp cmp_logic tomtrip")
     lines.append(f"vvdd vdd 0 dc {vdd}")
     lines.append(f"vvdd_logic vdd_logic 0 dc {vdd_logic}")
-    for name in CONTROLS:
+
+    # Trim bits and swap from one code node, code + 32 when swapped
+    lines.append("vcode code 0 dc 0")
+    for bit, name in enumerate(CODE_CONTROLS):
+        lines.append(code_source(name, bit, vdd_logic))
+    for name in ("cal", "hold"):
         lines.append(f"v{name} {name}_drive 0 dc 0")
+    for name in CONTROLS:
         lines.append(f"r{name} {name}_drive {name} 1k")
     lines.append("cotp otp 0 100f")
     lines.append("ccmp_logic cmp_logic 0 5f")
@@ -63,6 +95,36 @@ def bench_deck(environment, held):
     # Direct Newton never converges from zero here, so go straight to gmin stepping
     lines.append(".option noopiter")
     return lines
+
+
+def knob_flip(knobs, levels, threshold):
+    """Knob voltage where the comparator turns hot, midway across the step where it does.
+
+    The comparator reads hot above the flip, and turns within one step, so the midpoint is the
+    unbiased guess. Returns -inf when hot everywhere, +inf when cold everywhere. A second change
+    of state is an error.
+    """
+    if not knobs or len(knobs) != len(levels):
+        raise ValueError("knob sweep missing or of unequal length")
+    if any(later <= earlier for earlier, later in zip(knobs, knobs[1:])):
+        raise ValueError("knob sweep does not rise")
+    hot = [level > threshold for level in levels]
+    changes = [index for index in range(1, len(hot)) if hot[index] != hot[index - 1]]
+    if not changes:
+        return float("-inf") if hot[0] else float("inf")
+    if len(changes) > 1 or hot[0]:
+        raise ValueError(f"comparator changes state {len(changes)} times, first to {'cold' if hot[0] else 'hot'}")
+    index = changes[0]
+    return 0.5 * (knobs[index - 1] + knobs[index])
+
+
+def edge_temperature(cool, cool_flip, warm, warm_flip):
+    """Temperature where the flip voltage crosses zero, on the line through two (temperature, flip) points."""
+    if not warm > cool:
+        raise ValueError(f"edge points out of order: {cool} and {warm}")
+    if cool_flip == warm_flip:
+        raise ValueError("flip voltage does not move with temperature")
+    return cool + (warm - cool) * cool_flip / (cool_flip - warm_flip)
 
 
 class TripBench:
@@ -73,47 +135,90 @@ class TripBench:
         self.held = held
         folder = Path(environment.get("SIGNOFF_DIR", "."))
         self.session = spice.Session(bench_deck(environment, held), folder / "ngspice.log")
-        self.points = 0
+        self.sweeps = 0
 
     def set_supply(self, vdd):
         self.vdd = vdd
         self.session.set_source("vvdd", vdd)
 
     def set_controls(self, code, swap, cal, hold):
-        for bit in range(5):
-            self.session.set_source(f"vtrim{bit}", self.vdd_logic if code >> bit & 1 else 0)
-        self.session.set_source("vswap", self.vdd_logic if swap else 0)
+        self.session.set_source("vcode", code + (SWAP_STEP if swap else 0))
         self.session.set_source("vcal", self.vdd_logic if cal else 0)
         self.session.set_source("vhold", self.vdd_logic if hold else 0)
 
     def set_ladder(self, closed):
         self.session.set_source("vladder", self.vdd if closed else 0)
 
-    def hot(self, temperature):
-        self.session.operating_point(temperature)
-        self.points += 1
-        return self.session.voltage("cmp_logic") > 0.5 * self.vdd_logic
+    def run(self, command):
+        self.session.command(command)
+        self.sweeps += 1
 
     def decide(self, code, swapped):
+        """Comparator decision at one code, from a fresh operating point at the bench's temperature.
+
+        A code change flips level shifters, whose latches no continuation follows, so every
+        decision starts afresh.
+        """
         self.set_controls(code, swapped, cal=True, hold=True)
-        return self.hot(self.temperature)
+        self.session.operating_point(self.temperature)
+        self.sweeps += 1
+        return self.session.voltage("cmp_logic") > 0.5 * self.vdd_logic
 
     def calibrate(self):
         if self.held:
             self.set_ladder(True)
         return calibration.calibrate(self.decide)
 
-    def edge(self, code, ladder_closed):
+    def flips(self, cool, warm):
+        """Flip voltage of the knob at two temperatures, in one nested sweep."""
+        steps = round(2 * KNOB_RANGE_V / KNOB_STEP_V)
+        knobs = [-KNOB_RANGE_V + index * KNOB_STEP_V for index in range(steps + 1)]
+        self.run(f"dc v.xdut.vknob {-KNOB_RANGE_V} {KNOB_RANGE_V} {KNOB_STEP_V} temp {cool} {warm} {warm - cool}")
+        levels = self.session.vector("cmp_logic")
+        if len(levels) != 2 * len(knobs):
+            raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {2 * len(knobs)}")
+        threshold = 0.5 * self.vdd_logic
+        return (knob_flip(knobs, levels[:len(knobs)], threshold),
+                knob_flip(knobs, levels[len(knobs):], threshold))
+
+    def bracket(self):
+        """Midpoint of the 5 C step where the comparator turns hot, from a temperature sweep with the knob at zero."""
+        self.session.set_source("v.xdut.vknob", 0)
+        self.run(f"dc temp {SEARCH_LOW_C} {SEARCH_HIGH_C} {SEARCH_STEP_C}")
+        levels = self.session.vector("cmp_logic")
+        temperatures = [SEARCH_LOW_C + index * SEARCH_STEP_C for index in range(len(levels))]
+        hot = [level > 0.5 * self.vdd_logic for level in levels]
+        if hot[0]:
+            raise calibration.SearchError(f"already hot at {SEARCH_LOW_C}")
+        for index in range(1, len(hot)):
+            if hot[index]:
+                return 0.5 * (temperatures[index - 1] + temperatures[index])
+        raise calibration.SearchError(f"still cold at {SEARCH_HIGH_C}")
+
+    def edge(self, code, ladder_closed, guess):
+        """Temperature of the comparator's flip with the ladder held, near a guess."""
         self.set_controls(code, swap=False, cal=False, hold=False)
         self.set_ladder(ladder_closed)
-        return calibration.bisect(self.hot, SEARCH_LOW_C, SEARCH_HIGH_C, SEARCH_TOLERANCE_C)
+        for attempt in range(3):
+            cool, warm = guess - 0.5 * EDGE_SPAN_C, guess + 0.5 * EDGE_SPAN_C
+            cool_flip, warm_flip = self.flips(cool, warm)
+            if all(abs(flip) < KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
+                found = edge_temperature(cool, cool_flip, warm, warm_flip)
+                if abs(found - guess) <= EDGE_SPAN_C:
+                    return found
+                guess = found
+            elif attempt == 0:
+                guess = self.bracket()
+            else:
+                break
+        raise calibration.SearchError(f"no edge found near {guess:.2f} C")
 
 
 def measure(bench):
     straight, swapped, code, fault = bench.calibrate()
-    trip = bench.edge(code, ladder_closed=True)
-    release = bench.edge(code, ladder_closed=False)
-    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True)
+    trip = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
+    release = bench.edge(code, ladder_closed=False, guess=EDGE_GUESS["release"])
+    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=trip)
     return {
         "trip_c": trip,
         "release_c": release,
@@ -143,11 +248,11 @@ def main(arguments=None):
             for vdd in (3.0, 3.6):
                 bench.set_supply(vdd)
                 straight, swapped, code, fault = bench.calibrate()
-                trips[vdd] = bench.edge(code, ladder_closed=True)
+                trips[vdd] = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
             report({"trip_3v0_c": trips[3.0], "trip_3v6_c": trips[3.6], "shift_c": abs(trips[3.6] - trips[3.0])})
         else:
             report(measure(bench))
-        print(f"operating points {bench.points}")
+        print(f"sweeps {bench.sweeps}")
     except (spice.SpiceError, calibration.SearchError, KeyError, ValueError) as error:
         print(f"trip bench failed: {error}", file=sys.stderr)
         return 1

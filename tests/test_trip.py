@@ -1,4 +1,4 @@
-"""The trip bench's held copy of the top level."""
+"""The trip bench's held copy of the top level, and its flip and edge arithmetic."""
 
 import sys
 import unittest
@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
-from trip import held_top_level  # noqa: E402
+from trip import code_source, edge_temperature, held_top_level, knob_flip  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -22,6 +22,12 @@ class HeldTopLevelTest(unittest.TestCase):
         self.assertNotIn("cmp_b", ladder.split())
         self.assertIn(".ends tomtrip_held", lines)
 
+    def test_knob_before_comparator(self):
+        lines = held_top_level((ROOT / "circuits" / "tomtrip.spice").read_text())
+        comparator = next(line for line in lines if line.startswith("xcomparator"))
+        self.assertEqual(comparator.split()[3], "a_knob")
+        self.assertIn("vknob a_knob a dc 0", lines)
+
     def test_other_gate_fails(self):
         text = ".subckt tomtrip a b\nxladder vss mid cmp hold_h ladder\n.ends tomtrip\n"
         with self.assertRaises(spice.SpiceError):
@@ -30,6 +36,57 @@ class HeldTopLevelTest(unittest.TestCase):
     def test_missing_ladder_fails(self):
         with self.assertRaises(spice.SpiceError):
             held_top_level(".subckt tomtrip a b\n.ends tomtrip\n")
+
+
+class KnobFlipTest(unittest.TestCase):
+    KNOBS = [-0.002, -0.001, 0.0, 0.001, 0.002]
+
+    def test_midway_across_the_step(self):
+        self.assertAlmostEqual(knob_flip(self.KNOBS, [0.0, 0.0, 0.3, 1.2, 1.2], 0.6), 0.0005, places=9)
+        self.assertAlmostEqual(knob_flip(self.KNOBS, [0.0, 1.2, 1.2, 1.2, 1.2], 0.6), -0.0015, places=9)
+
+    def test_never_hot_or_always_hot(self):
+        self.assertEqual(knob_flip(self.KNOBS, [0.0] * 5, 0.6), float("inf"))
+        self.assertEqual(knob_flip(self.KNOBS, [1.2] * 5, 0.6), float("-inf"))
+
+    def test_falling_or_twice_fails(self):
+        with self.assertRaises(ValueError):
+            knob_flip(self.KNOBS, [1.2, 1.2, 0.0, 0.0, 0.0], 0.6)
+        with self.assertRaises(ValueError):
+            knob_flip(self.KNOBS, [0.0, 1.2, 0.0, 1.2, 1.2], 0.6)
+
+    def test_garbled_sweep_fails(self):
+        with self.assertRaises(ValueError):
+            knob_flip([], [], 0.6)
+        with self.assertRaises(ValueError):
+            knob_flip(self.KNOBS, [0.0, 1.2], 0.6)
+        with self.assertRaises(ValueError):
+            knob_flip(list(reversed(self.KNOBS)), [0.0, 0.0, 1.2, 1.2, 1.2], 0.6)
+
+
+class EdgeTemperatureTest(unittest.TestCase):
+    def test_known_edge(self):
+        # 1 mV needed at 139 C, -1.75 mV at 141 C: zero at 139 + 2 * 1 / 2.75
+        self.assertAlmostEqual(edge_temperature(139.0, 0.001, 141.0, -0.00175), 139.727273, places=5)
+
+    def test_edge_outside_the_points(self):
+        self.assertAlmostEqual(edge_temperature(139.0, 0.004, 141.0, 0.002), 143.0, places=9)
+        self.assertAlmostEqual(edge_temperature(139.0, -0.002, 141.0, -0.004), 137.0, places=9)
+
+    def test_bad_points_fail(self):
+        with self.assertRaises(ValueError):
+            edge_temperature(141.0, -0.00175, 139.0, 0.001)
+        with self.assertRaises(ValueError):
+            edge_temperature(139.0, 0.001, 141.0, 0.001)
+
+
+class CodeSourceTest(unittest.TestCase):
+    def test_bits_of_a_code(self):
+        # Code 21 is 10101: bits 0, 2 and 4 high, and 53 is 21 swapped
+        for code, bit, high in ((21, 0, True), (21, 1, False), (21, 2, True), (21, 4, True), (53, 5, True), (21, 5, False)):
+            expression = code_source("trim", bit, 1.2).split("v = ", 1)[1]
+            value = eval(expression.replace("v(code)", str(code)).replace("floor", "math.floor"), {"math": __import__("math")})
+            self.assertAlmostEqual(value, 1.2 if high else 0.0, places=9)
 
 
 if __name__ == "__main__":
