@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff layout clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer signoff layout extracted clean
 
 all: main
 
@@ -46,6 +46,11 @@ layout:
 	$(PYTHON) layout/core.py --output $(BUILD)/gds/core.gds
 	$(PYTHON) layout/rules.py $(BUILD)/gds/core.gds
 
+# Magic's netlist of the drawn core, with the schematic's selft=0 put back on every npn13G2
+extracted: layout
+	$(SIGNOFF) extract signoff/tomtrip_core.toml core
+	$(PYTHON) layout/extracted.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
+
 transfer:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
 
@@ -53,7 +58,11 @@ transfer:
 vtr trim_step:
 	$(SIGNOFF) sim benches/design.toml $@ --corner typical
 
-signoff: rtl netlists layout
+# Ten seeds calibrated at -40 C and at 160 C, their trip against the code found at 27 C
+cal_temperature: rtl netlists extracted
+	$(SIGNOFF) sim benches/design.toml $@ --corner typical --samples 10 -j 2
+
+signoff: rtl netlists extracted
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -1,5 +1,6 @@
-"""core_loop: runs the PTAT loop-gain deck at the sign-off corner and prints its phase margin."""
+"""core_loop: runs the PTAT loop-gain deck, or with --replica the base-current replica's, and prints its phase margin."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -10,7 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import phase_margin  # noqa: E402
 
-TEMPLATE = Path(__file__).resolve().with_name("core_loop.sp.in")
+BENCHES = Path(__file__).resolve().parent
+TEMPLATES = {"core": BENCHES / "core_loop.sp.in", "replica": BENCHES / "replica_loop.sp.in"}
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # The operating point must be the running state, not the zero-current one
@@ -46,15 +48,49 @@ def printed(log, name):
     return float(match.group(1))
 
 
-def run():
+def probed_ptat(netlist_text):
+    """The PTAT cell as ptat_probed, with the replica follower's source brought out apart from the replica bases.
+
+    The follower xmfr then drives port br_drive and the bases stay on port br, so a probe between
+    the two breaks the replica's loop at one node.
+    """
+    lines, inside, found = [], False, 0
+    for line in netlist_text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(".subckt ptat "):
+            inside = True
+            line = ".subckt ptat_probed " + line.split(None, 2)[2] + " br_drive br"
+        elif inside and lowered.startswith(".ends"):
+            lines.append(".ends ptat_probed")
+            inside = False
+            continue
+        elif inside and lowered.startswith("xmfr "):
+            fields = line.split()
+            if fields[3] != "br":
+                raise BenchError(f"unexpected replica follower: {line}")
+            fields[3] = "br_drive"
+            line = " ".join(fields)
+            found += 1
+        if inside:
+            lines.append(line)
+    if found != 1 or inside:
+        raise BenchError("no whole ptat cell with one replica follower xmfr in the netlist")
+    return "\n".join(lines)
+
+
+def run(loop):
     folder = Path(environment("SIGNOFF_DIR"))
-    deck = TEMPLATE.read_text()
-    for key, value in (
+    deck = TEMPLATES[loop].read_text()
+    netlist = environment("SIGNOFF_NETLIST")
+    replacements = [
         ("@HEADER@", environment("SIGNOFF_HEADER")),
-        ("@NETLIST@", environment("SIGNOFF_NETLIST")),
+        ("@NETLIST@", netlist),
         ("@TEMP@", environment("SIGNOFF_TEMP")),
         ("@VDD@", environment("SIGNOFF_VDD")),
-    ):
+    ]
+    if loop == "replica":
+        replacements.append(("@PROBED_PTAT@", probed_ptat(Path(netlist).read_text())))
+    for key, value in replacements:
         deck = deck.replace(key, value)
     (folder / "core_loop.sp").write_text(deck)
     (folder / ".spiceinit").write_text(spiceinit())
@@ -84,9 +120,12 @@ def run():
     print(f"phase_margin_deg = {margin:.2f}")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--replica", action="store_true", help="the base-current replica's loop instead of the PTAT loop")
+    options = parser.parse_args(arguments)
     try:
-        run()
+        run("replica" if options.replica else "core")
     except (BenchError, phase_margin.LoopGainError, OSError) as failure:
         print(f"core_loop: {failure}", file=sys.stderr)
         return 1

@@ -19,9 +19,9 @@ RESET_RELEASE_S = 30e-6
 # Past the 2 ms limit, so a late valid OTP still gives a figure and leaves time for the idle current
 STOP_S = 2.2e-3
 PRINT_STEP_S = 0.5e-6
-# A 500 ns largest step is 1/40 of the clock period. The clock edges and the controller's events
+# A 2 us largest step is 1/10 of the clock period. The clock edges and the controller's events
 # add their own breakpoints.
-MAX_STEP_S = 0.5e-6
+MAX_STEP_S = 2e-6
 # The last time point may fall a rounding short of the stop time
 END_S = STOP_S - 1e-6
 TRIP_C = 140.0

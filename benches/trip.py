@@ -94,6 +94,12 @@ def bench_deck(environment, held):
 
     # Direct Newton never converges from zero here, so go straight to gmin stepping
     lines.append(".option noopiter")
+
+    # With the held ladder, KLU takes a third off the operating points and a half off the knob
+    # sweeps, where Sparse meets singular pivots on the extracted core and falls back to stepping.
+    # The closed loop keeps Sparse: KLU failed its first point at -40 C.
+    if held:
+        lines.append(".option klu")
     return lines
 
 
@@ -164,10 +170,17 @@ class TripBench:
         self.sweeps += 1
         return self.session.voltage("cmp_logic") > 0.5 * self.vdd_logic
 
-    def calibrate(self):
+    def calibrate(self, temperature=None):
+        """Calibration at the bench's temperature, or at another die temperature."""
         if self.held:
             self.set_ladder(True)
-        return calibration.calibrate(self.decide)
+        bench_temperature = self.temperature
+        if temperature is not None:
+            self.temperature = temperature
+        try:
+            return calibration.calibrate(self.decide)
+        finally:
+            self.temperature = bench_temperature
 
     def flips(self, cool, warm):
         """Flip voltage of the knob at two temperatures, in one nested sweep."""
@@ -231,6 +244,20 @@ def measure(bench):
     }
 
 
+def calibration_temperatures(bench, temperatures):
+    """Trip with the code found at each power-up temperature, against the code found at the bench's."""
+    straight, swapped, code, fault = bench.calibrate()
+    trips = {code: bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])}
+    figures = {"trip_c": trips[code], "code": code}
+    for label, temperature in temperatures.items():
+        other = bench.calibrate(temperature)[2]
+        if other not in trips:
+            trips[other] = bench.edge(other, ladder_closed=True, guess=trips[code])
+        figures[f"code_{label}"] = other
+        figures[f"shift_{label}_c"] = trips[other] - trips[code]
+    return figures
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -239,6 +266,8 @@ def report(figures):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--supply-shift", action="store_true", help="trip at 3.0 V and 3.6 V in one run")
+    parser.add_argument("--calibrate-at", action="append", type=float, default=[],
+                        help="also calibrate at this die temperature and print the trip's shift")
     options = parser.parse_args(arguments)
     environment = dict(os.environ)
     try:
@@ -250,6 +279,9 @@ def main(arguments=None):
                 straight, swapped, code, fault = bench.calibrate()
                 trips[vdd] = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
             report({"trip_3v0_c": trips[3.0], "trip_3v6_c": trips[3.6], "shift_c": abs(trips[3.6] - trips[3.0])})
+        elif options.calibrate_at:
+            labels = {f"{'minus_' if value < 0 else ''}{abs(value):g}".replace(".", "p"): value for value in options.calibrate_at}
+            report(calibration_temperatures(bench, labels))
         else:
             report(measure(bench))
         print(f"sweeps {bench.sweeps}")

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a design failure met while building the first cut at the typical corner: what failed, why, and what we changed.
+Each entry is a design failure met while building the design: what failed, why, and what we changed. The first table holds the first cut at the typical corner, the second the final arrays, the corners and the drawn core.
 
 
 .. list-table::
@@ -50,3 +50,41 @@ Each entry is a design failure met while building the first cut at the typical c
    * - Every power-up run failed in a clone whose folder name held capital letters. The controller never ran, and the measures found no done.
      - ngspice lowercases the deck, also inside d_cosim's quoted arguments, so the absolute path of the controller image pointed nowhere.
      - The deck names the image relative to its run folder, which is ngspice's working directory.
+
+Final arrays, corners and the drawn core
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - What failed
+     - Cause
+     - Fix
+   * - With the final arrays the core did not start. core_startup read a residual of 8207 % and the loop rested at 68 nA.
+     - The cascode gate pcas now comes from a diode fed by the loop's own bias, so with no current it sits at the rail and holds every cascode off. The start-up kick pulled only the mirror gate.
+     - The same kick pulls pcas down as well (xmpdc in the start-up cell). The core settles in 33 us at typical.
+   * - The rppd degeneration strings of the PMOS legs printed the kit model's vmax warning at every iteration, 520,000 lines in one run.
+     - Drawn over the substrate at vss, the strings sit about 3.3 V above their bulk terminal.
+     - The strings lie over the legs' NWell at vdd and take vdd as their bulk, in the schematic and in the layout.
+   * - The drawn core extracted its rppd strings with bulk vss, which LVS did not see.
+     - The strings were drawn in a band of their own outside the legs' NWell, and the match does not compare resistor bodies.
+     - The legs' NWell reaches over the strings' band.
+   * - The trip search found the circuit still cold at 190 C.
+     - With n4 = 48 the core collapses from collector leakage near 190 C, so OTP folds back before the old search window ends.
+     - The search runs from 80 to 175 C, and the transfer bench prints the fold-back temperature for a row of its own.
+   * - A trip run took 14 minutes at n4 = 48, which put CI far beyond 30 minutes.
+     - Each bisection step was a fresh operating point (about 1,300 Newton iterations of gmin stepping on 13,800 equations), and each temperature point also re-evaluates the kit's temperature expressions on every one of the 1,217 npn instances.
+     - Trip and release come from a knob in series with the comparator's A input, swept at two temperatures around each edge in one nested sweep. The run takes about 3 minutes, with the same trip to 0.01 C.
+   * - Calibration decisions taken by sweeping the code in one continuation failed at code 24, after a full gmin stepping at every code.
+     - Each code change flips the cross-coupled latch of a level shifter, a jump that no continuation follows.
+     - Each decision is a fresh operating point, as before.
+   * - KLU failed the fresh operating point at -40 C.
+     - Not traced. Sparse converges at the same point.
+     - KLU only in transients that start from a dead circuit. Operating points and sweeps use Sparse.
+   * - The held comparator benches vtr and trim_step took over 20 minutes and failed fresh operating points near balance.
+     - Near balance gmin stepping fails at isolated points, and each refining level starts afresh.
+     - They run outside the sign-off, from benches/design.toml. The trip bench measures the trim through calibration.
+   * - Operating points of the whole circuit on the extracted core took minutes each.
+     - Magic's netlist carries no selft=0, so the kit's default turned self-heating on in all 1,216 npn13G2 units, each with a thermal node.
+     - make extracted puts selft=0 back on every unit (layout/extracted.py), as the schematic has it. A unit dissipates about 0.1 uW, a millikelvin of self-heating.
