@@ -48,33 +48,40 @@ def printed(log, name):
     return float(match.group(1))
 
 
-def probed_ptat(netlist_text):
-    """The PTAT cell as ptat_probed, with the replica follower's source brought out apart from the replica bases.
+# Each loop is broken at the source of its follower: the follower alone drives the new port, and
+# every other device on the node stays on the side that the probe drives.
+BREAKS = {"core": ("xmf", "tap"), "replica": ("xmfr", "br")}
 
-    The follower xmfr then drives port br_drive and the bases stay on port br, so a probe between
-    the two breaks the replica's loop at one node.
+
+def probed_ptat(netlist_text, follower, node):
+    """The PTAT cell as ptat_probed, with one follower's source brought out apart from its node.
+
+    The follower then drives port NODE_drive, and NODE becomes a port where it is not one already,
+    so a probe between the two breaks the loop at the follower's output alone.
     """
     lines, inside, found = [], False, 0
     for line in netlist_text.splitlines():
         lowered = line.lower()
         if lowered.startswith(".subckt ptat "):
             inside = True
-            line = ".subckt ptat_probed " + line.split(None, 2)[2] + " br_drive br"
+            ports = line.split()[2:]
+            added = [f"{node}_drive"] + ([] if node in ports else [node])
+            line = " ".join([".subckt", "ptat_probed"] + ports + added)
         elif inside and lowered.startswith(".ends"):
             lines.append(".ends ptat_probed")
             inside = False
             continue
-        elif inside and lowered.startswith("xmfr "):
+        elif inside and lowered.startswith(follower + " "):
             fields = line.split()
-            if fields[3] != "br":
-                raise BenchError(f"unexpected replica follower: {line}")
-            fields[3] = "br_drive"
+            if fields[3] != node:
+                raise BenchError(f"unexpected follower: {line}")
+            fields[3] = f"{node}_drive"
             line = " ".join(fields)
             found += 1
         if inside:
             lines.append(line)
     if found != 1 or inside:
-        raise BenchError("no whole ptat cell with one replica follower xmfr in the netlist")
+        raise BenchError(f"no whole ptat cell with one follower {follower} in the netlist")
     return "\n".join(lines)
 
 
@@ -88,8 +95,7 @@ def run(loop):
         ("@TEMP@", environment("SIGNOFF_TEMP")),
         ("@VDD@", environment("SIGNOFF_VDD")),
     ]
-    if loop == "replica":
-        replacements.append(("@PROBED_PTAT@", probed_ptat(Path(netlist).read_text())))
+    replacements.append(("@PROBED_PTAT@", probed_ptat(Path(netlist).read_text(), *BREAKS[loop])))
     for key, value in replacements:
         deck = deck.replace(key, value)
     (folder / "core_loop.sp").write_text(deck)

@@ -52,8 +52,10 @@ cotp otp 0 100f
 * Mid-rail reference for the measures
 vhalf half 0 {vdd/2}
 
-* Direct Newton never converges from zero here, so go straight to gmin stepping
-.option noopiter
+* Direct Newton never converges from zero here, so go straight to gmin stepping. A 1 Tohm shunt
+* on every node and KLU keep the sweeps clear of the singular pivots that Sparse meets on the
+* extracted core.
+.option noopiter rshunt=1e12 klu
 
 .control
 set num_threads=1
@@ -71,9 +73,7 @@ let half_width = 0
 let start = 0
 let stop = 0
 let increment = 0
-let refinement = 0
 let level = 0
-let levels = 0
 let lsb = 0
 let lsb_mv = 0
 let settle_rise_us = 0
@@ -88,31 +88,28 @@ op
 let supply = v(vdd)
 
 * Balance of the input at codes 16 and 17
-* Each level sweeps 21 points, and the next spans 1.2 of its steps either side of the flip.
-* Both searches end with steps of about 9 uV, against a quarter LSB of 0.6 mV or more.
+* A coarse sweep of 401 points, then a fine one in 20 uV steps from 8 mV below the coarse flip
+* to 2 mV above it, against a quarter LSB of 0.6 mV or more. Each sweep starts afresh well away
+* from the balance, where gmin stepping fails now and then, and continues through it.
 while code < 2
   let level = supply * code
   alter vtrim0 dc = level
   let centre = 1.2
   let half_width = 0.4
-  let levels = 5
   if code = 1
     let centre = balance[0]
     let half_width = 0.05
-    let levels = 4
   end
-  let refinement = 0
-  while refinement < levels
-    let start = centre - half_width
-    let stop = centre + half_width
-    let increment = half_width / 10
-    dc vtap $&start $&stop $&increment
-    meas dc flip_source when v(cmp)=v(half) cross=1
-    meas dc flip_input find v(tap_in) when v(cmp)=v(half) cross=1
-    let centre = flip_source
-    let half_width = 1.2 * increment
-    let refinement = refinement + 1
-  end
+  let start = centre - half_width
+  let stop = centre + half_width
+  let increment = half_width / 200
+  dc vtap $&start $&stop $&increment
+  meas dc flip_source when v(cmp)=v(half) cross=1
+  let start = flip_source - 8m
+  let stop = flip_source + 2m
+  dc vtap $&start $&stop 20u
+  meas dc flip_source when v(cmp)=v(half) cross=1
+  meas dc flip_input find v(tap_in) when v(cmp)=v(half) cross=1
   let balance[code] = flip_source
   let inputs[code] = flip_input
   let code = code + 1

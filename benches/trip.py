@@ -24,6 +24,12 @@ SEARCH_STEP_C = 5.0
 KNOB_RANGE_V = 0.03
 KNOB_STEP_V = 0.00025
 EDGE_SPAN_C = 2.0
+RETRY_SHIFT_C = 0.25
+
+# Before calibration a seed can trip beyond the window, where the core folds back. That edge is
+# projected from a knob of 150 mV, about 50 C, at the window's hot end.
+FAR_KNOB_RANGE_V = 0.15
+FAR_KNOB_STEP_V = 0.0005
 EDGE_GUESS = {"trip": 140.0, "release": 120.0}
 
 
@@ -96,10 +102,12 @@ def bench_deck(environment, held):
     lines.append(".option noopiter")
 
     # With the held ladder, KLU takes a third off the operating points and a half off the knob
-    # sweeps, where Sparse meets singular pivots on the extracted core and falls back to stepping.
+    # sweeps. On the extracted core both solvers met singular pivots in the sweeps (rppd string
+    # nodes, the replica's base node) and fell back to stepping, or failed. A 1 Tohm shunt on
+    # every node ends that, and adds about 1 pA against the replica's 0.3 nA base current.
     # The closed loop keeps Sparse: KLU failed its first point at -40 C.
     if held:
-        lines.append(".option klu")
+        lines.append(".option klu rshunt=1e12")
     return lines
 
 
@@ -182,11 +190,11 @@ class TripBench:
         finally:
             self.temperature = bench_temperature
 
-    def flips(self, cool, warm):
+    def flips(self, cool, warm, reach=KNOB_RANGE_V, step=KNOB_STEP_V):
         """Flip voltage of the knob at two temperatures, in one nested sweep."""
-        steps = round(2 * KNOB_RANGE_V / KNOB_STEP_V)
-        knobs = [-KNOB_RANGE_V + index * KNOB_STEP_V for index in range(steps + 1)]
-        self.run(f"dc v.xdut.vknob {-KNOB_RANGE_V} {KNOB_RANGE_V} {KNOB_STEP_V} temp {cool} {warm} {warm - cool}")
+        steps = round(2 * reach / step)
+        knobs = [-reach + index * step for index in range(steps + 1)]
+        self.run(f"dc v.xdut.vknob {-reach} {reach} {step} temp {cool} {warm} {warm - cool}")
         levels = self.session.vector("cmp_logic")
         if len(levels) != 2 * len(knobs):
             raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {2 * len(knobs)}")
@@ -208,20 +216,43 @@ class TripBench:
                 return 0.5 * (temperatures[index - 1] + temperatures[index])
         raise calibration.SearchError(f"still cold at {SEARCH_HIGH_C}")
 
-    def edge(self, code, ladder_closed, guess):
-        """Temperature of the comparator's flip with the ladder held, near a guess."""
+    def beyond_window(self):
+        """Flip temperature past the search window, extrapolated from the flip voltage at its hot end."""
+        cool, warm = SEARCH_HIGH_C - 0.5 * EDGE_SPAN_C, SEARCH_HIGH_C + 0.5 * EDGE_SPAN_C
+        cool_flip, warm_flip = self.flips(cool, warm, FAR_KNOB_RANGE_V, FAR_KNOB_STEP_V)
+        if not all(abs(flip) < FAR_KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
+            raise calibration.SearchError(f"no flip within {FAR_KNOB_RANGE_V} V of A at {SEARCH_HIGH_C} C")
+        return edge_temperature(cool, cool_flip, warm, warm_flip)
+
+    def edge(self, code, ladder_closed, guess, extrapolate=False):
+        """Temperature of the comparator's flip with the ladder held, near a guess.
+
+        With extrapolate, an edge beyond the search window is projected from the window's hot end
+        instead of failing the run.
+        """
         self.set_controls(code, swap=False, cal=False, hold=False)
         self.set_ladder(ladder_closed)
         for attempt in range(3):
             cool, warm = guess - 0.5 * EDGE_SPAN_C, guess + 0.5 * EDGE_SPAN_C
-            cool_flip, warm_flip = self.flips(cool, warm)
+            try:
+                cool_flip, warm_flip = self.flips(cool, warm)
+            except spice.SpiceError:
+                # The sweep's first point failed to converge. Which point fails depends on the
+                # stepping path, so one retry a quarter kelvin away.
+                cool, warm = cool + RETRY_SHIFT_C, warm + RETRY_SHIFT_C
+                cool_flip, warm_flip = self.flips(cool, warm)
             if all(abs(flip) < KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
                 found = edge_temperature(cool, cool_flip, warm, warm_flip)
                 if abs(found - guess) <= EDGE_SPAN_C:
                     return found
                 guess = found
             elif attempt == 0:
-                guess = self.bracket()
+                try:
+                    guess = self.bracket()
+                except calibration.SearchError as error:
+                    if not (extrapolate and str(error).startswith("still cold")):
+                        raise
+                    return self.beyond_window()
             else:
                 break
         raise calibration.SearchError(f"no edge found near {guess:.2f} C")
@@ -231,7 +262,7 @@ def measure(bench):
     straight, swapped, code, fault = bench.calibrate()
     trip = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
     release = bench.edge(code, ladder_closed=False, guess=EDGE_GUESS["release"])
-    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=trip)
+    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=trip, extrapolate=True)
     return {
         "trip_c": trip,
         "release_c": release,

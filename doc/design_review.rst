@@ -99,27 +99,72 @@ Cases from the second review
      - The start-up senses the tap voltage, which rises only with real core current, and not a mirror copy of the current. The case holds: with 40 extra junctions on Q4's collector and no start-up, the loop rests at zero while the mirror carries 0.59 uA of leakage.
      - core_leakage bench at 160 C at every corner, with 384 junctions on each core collector as full arrays will have and 40 more on either side (rows core_leakage_startup, core_leakage_startup_q3, core_leakage_current). The real full arrays come with the corners work.
 
-Open findings
--------------
+Review of the first cut
+-----------------------
 
-These were found while building the first cut and are not fixed yet.
+The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's design review. The cases C1 to C9 and the open findings O1 and O2 of the first cut are answered here. Figures name the run that made them and whether it was the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 26
+   :widths: 6 34 8 30 22
 
    * - ID
      - Failing case
      - Severity
      - Fix
      - Test or run
-   * - O1
-     - Each search ends on the code below the balance, and the controller applies 16 + floor((s - w)/2), so the applied code sits half a step low on average. At n1 = 8 that is about 0.9 C of trip.
-     - medium
-     - Not fixed yet. A half-unit finger beside MA, switched on only while cal is high, would make both searches round to the nearest code.
-     - trip bench, 30 samples at typical (row trip_sigma).
-   * - O2
-     - Trip sigma after calibration is 4.9 C over 30 seeds at n4 = n1 = 8 (13.0 C before calibration), against 2 C and above the plan's 3.4 C for this array size. In an earlier draw one seed of 30 ended its straight search at code 0 and raised cal_fault, which took the sigma to 7.4 C, so the trim range is also short of the spread.
+   * - C1
+     - Trip moves with the absolute resistor and HBT corners, and the sign-off corners pair them so that they cancel. On the first cut res bcs with hbt wcs moved trip by +9.3 C.
      - high
-     - Not fixed yet. The arrays grow to n4 = 48 and n1 = 32, and the ladder leg of the PTAT mirror is not degenerated yet. We have not yet split the spread into its sources.
-     - trip bench, 30 samples at typical (row trip_sigma, listed in signoff/pending).
+     - The bias legs, the trim reference and the base-current replica now take ratios of I from matched legs with rppd degeneration, so their share of I holds at every resistor corner. What no power-up calibration sees is the kit's Is spread, which moves VBE4 at a given current.
+     - Crossing runs at res wcs with hbt bcs and res bcs with hbt wcs, both supply ends, -40 C and 160 C, recorded in doc/corners.rst with the analysis. TODO_C1
+   * - C2
+     - Trip sigma after calibration was 4.94 C at n4 = n1 = 8.
+     - high
+     - We split the spread first (doc/sigma_split.rst, make sigma_split). The PTAT mirror legs are 40/20 um PMOS units in the core with 256 kohm of rppd each, MA and MB carry rppd strings, n4 = 48 and n1 = 16. The core pair remains the largest group.
+     - Row trip_sigma, 30 seeds at typical on the extracted core, and a second draw with --seed. TODO_C2
+   * - C3
+     - A trip run was 52 fresh operating points, and at n4 = 48 a run would take near an hour.
+     - high
+     - Trip and release come from a knob in series with the comparator's A input, swept at two temperatures around each edge in one nested dc sweep. Calibration decisions stay fresh operating points, because every code change flips a level shifter's latch. The held bench uses KLU.
+     - One trip run at typical, 3.3 V: 14.4 minutes by bisection, 3.2 minutes by the knob on the schematic, TODO_C3 on the extracted core. One fresh operating point takes about 7 s with KLU and 1,300 Newton iterations. CI time in the README.
+   * - C4
+     - Above about 205 C the core collapsed from collector leakage and OTP fell back low. At n4 = 48 the collapse was expected near 175 to 180 C.
+     - high
+     - Rb is gone, and Rv carries the I/4 of a PMOS bias leg, which no collector leakage reaches. The fold-back temperature is printed at every corner.
+     - Rows transfer_corners (closed-loop sweep from -40 to 175 C and back, every corner) and foldback (stretch, at least 175 C). Fold-back at 192.5 C at typical on the schematic (transfer bench). TODO_C4
+   * - C5
+     - The tap follower could cut off near 3 sigma of the sink's mismatch.
+     - medium
+     - The sink takes 0.6 I against the I/4 that the vcas leg returns into the tap, so the follower keeps at least 0.3 I.
+     - trip_point bench: the follower carries 39.0 % of I without mismatch and at least 36.6 % over seeds 1 to 30 (seed 21), typical, schematic (doc/sigma_split.rst).
+   * - C6
+     - The base-current replica's loop has two slow poles, and its stability was argued but not shown.
+     - medium
+     - None needed, the margin holds.
+     - Row replica_phase_margin at every corner (bench replica_loop, at least 45 deg). 90.2 deg at 1.42 kHz at typical on the extracted core.
+   * - C7
+     - The closed-loop sweep ran at typical only.
+     - medium
+     - The transfer bench runs at every corner.
+     - Row transfer_corners at every corner.
+   * - C8
+     - Supply current rose to 13.1 uA at ff, 3.6 V, 160 C.
+     - medium
+     - Trim reference and comparator bias at I/4, the cascode gate diode at I/8 and the ladder at I/2.
+     - Row supply_current_corners (stretch, every corner). TODO_C8
+   * - C9
+     - A trim found at any power-up temperature was claimed to hold at 140 C, tested without mismatch only.
+     - medium
+     - None so far.
+     - make cal_temperature: seeds 1 to 10 calibrated at -40 C and at 160 C against 27 C. TODO_C9
+   * - O1
+     - Each search ends on the code below its balance, so the applied code sat half a step low on average.
+     - medium
+     - A quarter-unit finger into the mirror diode while cal is high moves the straight balance up and the swapped one down by a quarter step, so 16 + (s - w)/2 centres on the pair's offset.
+     - Row trip_sigma and the mean trip of its 30 seeds. TODO_O1
+   * - O2
+     - Trip sigma 4.9 C at the first-cut arrays.
+     - high
+     - See C2.
+     - Row trip_sigma.

@@ -88,3 +88,9 @@ Final arrays, corners and the drawn core
    * - Operating points of the whole circuit on the extracted core took minutes each.
      - Magic's netlist carries no selft=0, so the kit's default turned self-heating on in all 1,216 npn13G2 units, each with a thermal node.
      - make extracted puts selft=0 back on every unit (layout/extracted.py), as the schematic has it. A unit dissipates about 0.1 uW, a millikelvin of self-heating.
+   * - The PTAT loop's return ratio read about -400 at DC at every 160 C corner, so core_loop gave no phase margin there, while the loop settled cleanly in transient.
+     - The probe sat at the PTAT cell's tap port, which left the follower's sink and the vcas leg's return on the follower's side. Their path through the cascode bias formed a second loop that never crossed the probe.
+     - The bench breaks the loop at the follower's source alone (a probed copy of the PTAT cell), with every other device on tap beyond the probe. fast_hot reads 101.4 deg at 700 kHz on the extracted core.
+   * - The settle bench stopped before its transients at five crossing corners.
+     - Its balance search took nine fresh operating points a code, each a few microvolts from the balance, where gmin stepping fails now and then.
+     - Two sweeps a code, each starting at least 8 mV from the balance and continuing through it, with KLU and a 1 Tohm shunt on every node. A fine sweep that started 1 mV from the balance still failed.
