@@ -116,26 +116,26 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - no value
      - 101
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 21
    * - fs_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.13
+     - 79.57
+     - 82.45
+     - 100.1
+     - pass
+     - 18
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 22
    * - res_wcs_hbt_bcs_3v0_cold
      - not run
      - not run
@@ -192,6 +192,46 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - not run
      - not run
      - 
+
+The bench stops with "loop gain is negative at the lowest frequency" at ff_hot_3v0, sf_cold and sf_hot, so the row has no value there. It does the same at the sign-off corner fast_hot on this design, which we ran once for comparison with the same command (``--corner fast_hot``, 17 s). Typical (99.71 deg) and slow_cold (100.33 deg) pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PMOS corner
+     - Loop gain at 1 Hz (real part)
+     - tap (V)
+   * - ss_cold_3v6
+     - slow
+     - 8776
+     - 1.1317
+   * - typical
+     - typical
+     - 7998
+     - 1.1629
+   * - sf_cold
+     - fast
+     - -13.8
+     - 1.1675
+   * - sf_hot
+     - fast
+     - -386.5
+     - 1.2290
+   * - ff_hot_3v0
+     - fast
+     - -400.5
+     - 1.2315
+   * - fast_hot
+     - fast
+     - -441.9
+     - 1.2316
+
+The loop gain values are the first line of loop_gain.txt in each run folder. The common factor of the failing runs is the fast PMOS corner. @fs_loop@
+
+We checked at ff_hot_3v0 that the figure is not a convergence accident, with copies of the bench's deck outside the project. The bench's operating point is the running state, with tap at 1.231 V and 13.2 uA from vdd, the same current and tap that core_startup settles to in transient at this corner. Each AC analysis solves its own operating point again, through failed gmin stepping and then source stepping, and the log shows resistor voltages above vmax on the way. We ran both AC analyses again from node sets written from the first operating point. They converged directly and gave the same loop gain to four digits, so the AC analyses do linearise about the running state.
+
+The closed loop is stable about that state in the time domain. A 20 nA current step into tap for 40 us, in the same deck, moved tap by at most 0.75 mV, and tap came back to within 4 uV of its operating point while the step was still on. Core_startup at the same corners settles from the supply ramp in 34 to 38 us with no sign of a second state. A stable closed loop with a return ratio of -400 at DC means that the loop as opened at this probe holds a positive inner loop of its own, or that the probe does not see every path through tap. In this bench the cascode reference vcas is taken from the PTAT cell's own tap port, which sits on the follower side of the probe, so the cascode bias moves with the injected signal and not with the bases. We have not traced which path turns the sign at fast PMOS. The phase margin at these corners is therefore unknown, and the row needs a bench that opens the loop where no other path crosses it.
 
 PTAT core start-up
 ------------------
@@ -234,29 +274,29 @@ Bench core_startup, rows core_startup (within 1 % of the final current at most 1
      - pass, pass
      - 127
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 33.78
+     - 0.000132
+     - 1.706
+     - 4.355
+     - 2.293
+     - pass, pass
+     - 103
    * - fs_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 37.27
+     - 8.33e-07
+     - 0.5583
+     - 0.9759
+     - 0.5581
+     - pass, pass
+     - 103
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 32.12
+     - 0.000241
+     - 1.706
+     - 4.355
+     - 2.293
+     - pass, pass
+     - 117
    * - res_wcs_hbt_bcs_3v0_cold
      - not run
      - not run
@@ -322,6 +362,8 @@ Bench core_startup, rows core_startup (within 1 % of the final current at most 1
      - not run
      - 
 
+Every corner meets both rows. The 160 C corners show the collector leakage of the full arrays as the gap between the Q4 collector current and the core current (0.59 uA at ff_hot_3v0 and sf_hot), which the dummies balance.
+
 Start-up with full-array leakage
 --------------------------------
 
@@ -340,23 +382,23 @@ Bench core_leakage at the 160 C corners only, since its rows are set at 160 C. R
      - Row
      - CPU (s)
    * - ff_hot_3v0
-     - run failed
-     - run failed
-     - run failed
-     - run failed
-     - run failed
-     - run failed
-     - no value
+     - 2.273
+     - 33.72
+     - 32.66
+     - 2.654
+     - 34.82
+     - -2.725
+     - pass, pass, pass
      - 323
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.706
+     - 33.78
+     - 32.42
+     - 3.525
+     - 34.8
+     - -3.651
+     - pass, pass, pass
+     - 340
    * - fs_hot
      - not run
      - not run
@@ -439,41 +481,41 @@ Bench settle, row comparator_decision: decision a quarter trim step past balance
      - pass
      - 187
    * - sf_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 986
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.381
+     - 1.724
+     - 1.724
+     - 5.143
+     - -0.9636
+     - 7.429
+     - pass
+     - 166
    * - fs_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 812
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 462
    * - res_wcs_hbt_bcs_3v0_cold
      - not run
      - not run
@@ -588,29 +630,29 @@ Bench level_up. No row applies. The delays are from the input's half swing to th
      - 0.008483
      - 2
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.1132
+     - 0.05324
+     - 3.3
+     - 2.22e-06
+     - 0.7443
+     - 9.721
+     - 2
    * - fs_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.1401
+     - 0.07551
+     - 3.3
+     - 1.11e-11
+     - 1.52e-05
+     - 0.00512
+     - 2
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.04969
+     - 0.1076
+     - 3.3
+     - 9.04e-07
+     - 1.043
+     - 9.756
+     - 2
    * - res_wcs_hbt_bcs_3v0_cold
      - not run
      - not run
@@ -676,6 +718,8 @@ Bench level_up. No row applies. The delays are from the input's half swing to th
      - not run
      - 
 
+Every corner reaches both rails. The largest delay is under 0.25 us, against a clock period of 20 us.
+
 Output buffer
 -------------
 
@@ -717,29 +761,29 @@ Bench buffer. No row applies. OTP must follow hold or a hot comparator, so it re
      - 0.06574
      - 3
    * - sf_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.2
+     - 6.88e-05
+     - 1.2
+     - 0.007306
+     - 0.6508
+     - 55.95
+     - 3
    * - fs_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.2
+     - 4.85e-08
+     - 1.2
+     - 0.009422
+     - 0.5671
+     - 0.09873
+     - 3
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.2
+     - 1.51e-05
+     - 1.2
+     - 0.005184
+     - 0.5768
+     - 18.75
+     - 3
    * - res_wcs_hbt_bcs_3v0_cold
      - not run
      - not run
@@ -838,21 +882,21 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - pass, pass, miss
      - about 300
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 1.881
+     - pass, pass, pass
+     - 356
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 9.354
+     - pass, pass, pass
+     - 284
    * - res_wcs_hbt_bcs_3v6_cold
      - not run
      - not run
@@ -994,6 +1038,53 @@ Bench transfer at the eight resistor and HBT crossings. It calibrates at the cor
 
 Trip against the resistor and HBT corners
 -----------------------------------------
+
+Trip depends on the absolute resistor and HBT corners, and the sign-off corners pair them so that the two effects cancel. The crossings set them against each other. We compare the measured edges with a first-order account of the trip point.
+
+Calibration sets the comparator's threshold onto the core's own tap voltage, tap = VBE4 + 2 I RT, with I = VT ln8 / R3. Node A carries I/2 through R4 while the die is cool, so trip sits where A reaches tap, that is where VT ln8 (R4/2 - 2 RT) / R3 = VBE4. The left side is a ratio of like resistors and holds at every corner. VBE4 = VT ln(I / (n4 Is)) moves with the corner in two ways. A sheet resistance below typical raises I and with it VBE4 by VT ln(1360 / Rsh), and a saturation current below typical raises VBE4 by VT ln(1 / Is factor). Neither moves the calibration, which compares the comparator with this same core, so both reach the trip in full.
+
+A shift of VBE4 by dV moves the trip by dV / S, where S is the slope of A less the slope of the threshold at trip. Node A is proportional to absolute temperature and equals the threshold at trip, so its slope is 1.2230 V / 413.15 K = 2.96 mV/K. The vtr bench at typical gives the threshold's slope as 0.52 mV/K between 120 and 160 C (1.2124 V at 120 C, 1.2230 V at 140 C and 1.2332 V at 160 C, from ``signoff sim benches/design.toml vtr --corner typical --out build/signoff/cross/vtr_typical -j 1``). So S = 2.44 mV/K, and with VT = 35.6 mV at 140 C the account gives these shifts from the typical trip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corners
+     - VBE4 from the resistors (mV)
+     - VBE4 from Is (mV)
+     - Trip shift from the resistors (C)
+     - Trip shift from Is (C)
+     - Trip shift (C)
+     - First cut, tt MOS, 3.3 V, power-up at 27 C (C)
+   * - res bcs alone
+     - +10.2
+     - 0
+     - +4.2
+     - 0
+     - +4.2
+     - +4.0
+   * - hbt wcs alone
+     - 0
+     - +10.7
+     - 0
+     - +4.4
+     - +4.4
+     - +5.2
+   * - res bcs with hbt wcs
+     - +10.2
+     - +10.7
+     - +4.2
+     - +4.4
+     - +8.6
+     - +9.3
+   * - res wcs with hbt bcs
+     - -7.9
+     - -8.2
+     - -3.3
+     - -3.4
+     - -6.6
+     - about -6
+
+The account holds for the resistor alone to 0.2 C. The HBT corner moves the trip 0.8 C further than its Is alone, which we put down to the kit's base-current scaling that comes with the same corner and that this account leaves out.
 
 Open items
 ----------
