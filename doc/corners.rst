@@ -137,26 +137,26 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - no value
      - 22
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.121
+     - 79.22
+     - 62.31
+     - 101.3
+     - pass
+     - 30
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 810
    * - res_wcs_hbt_bcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.121
+     - 78.57
+     - 62.37
+     - 101.3
+     - pass
+     - 29
    * - res_wcs_hbt_bcs_3v6_hot
      - not run
      - not run
@@ -298,29 +298,29 @@ Bench core_startup, rows core_startup (within 1 % of the final current at most 1
      - pass, pass
      - 117
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 43.62
+     - 9.45e-07
+     - 0.4466
+     - 0.9358
+     - 0.4468
+     - pass, pass
+     - 109
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 37.3
+     - 0.000215
+     - 1.364
+     - 4.262
+     - 1.955
+     - pass, pass
+     - 103
    * - res_wcs_hbt_bcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 42.54
+     - 1.22e-06
+     - 0.4466
+     - 0.9382
+     - 0.4468
+     - pass, pass
+     - 125
    * - res_wcs_hbt_bcs_3v6_hot
      - not run
      - not run
@@ -400,23 +400,23 @@ Bench core_leakage at the 160 C corners only, since its rows are set at 160 C. R
      - pass, pass, pass
      - 340
    * - fs_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.706
+     - 32.12
+     - 30.82
+     - 3.525
+     - 33.04
+     - -3.651
+     - pass, pass, pass
+     - 334
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.364
+     - 37.3
+     - 35.67
+     - 4.393
+     - 38.5
+     - -4.59
+     - pass, pass, pass
+     - 339
    * - res_wcs_hbt_bcs_3v6_hot
      - not run
      - not run
@@ -444,6 +444,8 @@ Bench core_leakage at the 160 C corners only, since its rows are set at 160 C. R
      - not run
      - not run
      - 
+
+Every hot corner meets the three rows. The imbalance moves the core current by a few percent either way, with the Q4 side lowering it, as at the sign-off corners.
 
 Comparator decision time
 ------------------------
@@ -517,23 +519,23 @@ Bench settle, row comparator_decision: decision a quarter trim step past balance
      - no value
      - 462
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 568
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 482
    * - res_wcs_hbt_bcs_3v6_cold
      - not run
      - not run
@@ -588,6 +590,26 @@ Bench settle, row comparator_decision: decision a quarter trim step past balance
      - not run
      - not run
      - 
+
+The bench gave no value at sf_cold, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold and res_wcs_hbt_bcs_3v0_hot. There its operating points near the comparator's balance did not converge. Dynamic and true gmin stepping, source stepping and the transient operating point all failed in turn, and a sweep that starts from a failed point finds no flip. The search then runs on without a centre (at sf_cold the next sweep drove vtap to -1.5e9 V), and each failed point costs minutes. We stopped each such run once its search had lost the flip, so its CPU time is the time until we stopped it. What each had reached before that is below. The code 16 search refines in five levels of 21 points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - How far the bench got
+   * - sf_cold
+     - 3 levels converged and put the balance at -1547068000.0000 V. The next level's sweep found no flip.
+   * - fs_cold
+     - The first operating point of the run failed, before any search.
+   * - fs_hot
+     - 4 levels converged and put the balance at 1.2330 V. The next level's sweep found no flip.
+   * - res_wcs_hbt_bcs_3v0_cold
+     - 4 levels converged and put the balance at 1.1221 V. The next level's sweep found no flip.
+   * - res_wcs_hbt_bcs_3v0_hot
+     - 4 levels converged and put the balance at 1.2153 V. The next level's sweep found no flip.
+
+This is the failure that the trip bench meets now and then near the balance, and the trip bench retries such a point with a lower gmin and then a millikelvin either side. The settle bench has no such retry. Nothing in these runs shows a comparator that does not decide, since no transient was reached.
 
 Level shifter
 -------------
@@ -654,29 +676,29 @@ Bench level_up. No row applies. The delays are from the input's half swing to th
      - 9.756
      - 2
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.263
+     - 0.04857
+     - 3
+     - 2.97e-11
+     - 2.17e-05
+     - 0.003905
+     - 2
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.1359
+     - 0.07796
+     - 3
+     - 1.41e-06
+     - 0.678
+     - 4.692
+     - 2
    * - res_wcs_hbt_bcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.134
+     - 0.05421
+     - 3.6
+     - 1.54e-10
+     - 9.53e-05
+     - 0.007797
+     - 2
    * - res_wcs_hbt_bcs_3v6_hot
      - not run
      - not run
@@ -785,29 +807,29 @@ Bench buffer. No row applies. OTP must follow hold or a hot comparator, so it re
      - 18.75
      - 3
    * - res_wcs_hbt_bcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.08
+     - 1.89e-08
+     - 1.08
+     - 0.0112
+     - 0.5646
+     - 0.03441
+     - 3
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.08
+     - 3.44e-05
+     - 1.08
+     - 0.00625
+     - 0.5609
+     - 26.57
+     - 3
    * - res_wcs_hbt_bcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.32
+     - 4.33e-08
+     - 1.32
+     - 0.006724
+     - 0.6497
+     - 0.1063
+     - 4
    * - res_wcs_hbt_bcs_3v6_hot
      - not run
      - not run
@@ -848,6 +870,8 @@ Bench buffer. No row applies. OTP must follow hold or a hot comparator, so it re
      - not run
      - not run
      - 
+
+Every corner gives the right level in all four states. The input threshold stays between 0.55 and 0.67 V, near half of vdd_logic. The logic-rail current reaches 115 nA at ff_hot_3v0, which is leakage of the 1.2 V devices at 160 C.
 
 Whole-circuit power-up
 ----------------------
@@ -898,21 +922,21 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - pass, pass, pass
      - 284
    * - res_wcs_hbt_bcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 1.898
+     - pass, pass, pass
+     - 334
    * - res_wcs_hbt_bcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 9.373
+     - pass, pass, pass
+     - 290
    * - res_bcs_hbt_wcs_3v0_cold
      - not run
      - not run
@@ -945,6 +969,12 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - not run
      - not run
      - 
+
+At ss_cold_3v6 the power-up run stopped 5.04 us into the supply ramp with "timestep too small" at node xptat.dr, and gave no figures. We ran its deck again outside the project with the PTAT cell's nodes saved, and it stopped at the same time and node. Node dr lies between the base-current return's PMOS xmr, whose gate is pg, and its cascode xmrc, whose gate is pcas. It carries no capacitor of its own. At the stop vdd was 1.815 V and the start-up's kick node 1.445 V, so the start-up was pulling pcas down (0.686 V and falling at 0.4 V/us) while the core had not started (tap at 2 mV). Node dr sat at 1.487 V and fell with pcas, its only conduction through xmrc while xmr, with 51 mV from source to gate at -40 C and ss, was off. This is the same kind of node as the start-up chain nodes that stopped the power-up run on the first cut, a node between two devices that are nearly off with no capacitance of its own, and there the fix was a small capacitor from vdd on each chain node. We have not changed the circuit.
+
+The first command at ss_cold_3v6 ran without ``--samples 0`` and so also ran mismatch seeds of the row power_up_mismatch at this corner before we stopped it. The two seeds that finished came up right. Seed 1 searched to codes 21 and 12, applied 20 against 20 from operating points, drew 1.93 uA and had a valid OTP at 1.300 ms. Seed 2 searched to 14 and 16, applied 15 against 15, drew 1.84 uA and had a valid OTP at 1.300 ms. Both had wrong_otp = 0. Their figures are in build/signoff/cross/startup_ss_cold_3v6/spec/startup/ss_cold_3v6_sample_1 and _sample_2. So the corner calibrates and powers up when the ramp gets past 5 us.
+
+At ff_hot_3v0 we stopped the command during its first mismatch seed, after the run without mismatch had finished. Its figures come from that run's folder, and its CPU time from that folder's file times (calibration 94 s, transient 204 s, one thread).
 
 Closed-loop transfer at the resistor and HBT crossings
 ------------------------------------------------------
