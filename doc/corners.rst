@@ -79,6 +79,57 @@ Pass and miss in the tables follow the rows that signoff prints for the run, aga
 Summary
 -------
 
+The table counts each run by what signoff printed for it. Met means every row that the run has was met, and for the level shifter and buffer, which have no row, that the run gave its figures. No value means that the bench stopped without its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Met
+     - Missed a row
+     - No value
+     - Not run yet
+   * - core_loop
+     - ss_cold_3v6, fs_cold, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold
+     - none
+     - ff_hot_3v0, sf_cold, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - core_startup
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - none
+     - none
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - core_leakage
+     - ff_hot_3v0, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot
+     - none
+     - none
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_hot
+   * - settle
+     - ss_cold_3v6, ff_hot_3v0, sf_hot
+     - none
+     - sf_cold, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot
+     - res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - level_up
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - none
+     - none
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - buffer
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - none
+     - none
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - startup
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot
+     - ff_hot_3v0
+     - ss_cold_3v6
+     - res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - transfer
+     - none
+     - none
+     - none
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+
 PTAT loop phase margin
 ----------------------
 
@@ -193,41 +244,63 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - not run
      - 
 
-The bench stops with "loop gain is negative at the lowest frequency" at ff_hot_3v0, sf_cold and sf_hot, so the row has no value there. It does the same at the sign-off corner fast_hot on this design, which we ran once for comparison with the same command (``--corner fast_hot``, 17 s). Typical (99.71 deg) and slow_cold (100.33 deg) pass.
+The bench stops with "loop gain is negative at the lowest frequency" at ff_hot_3v0, sf_cold, sf_hot and fs_hot, so the row has no value there. It does the same at the sign-off corner fast_hot on this design, which we ran once for comparison with the same command (``--corner fast_hot``, 17 s). Typical (99.71 deg) and slow_cold (100.33 deg) pass, and so does every other cold corner that we ran. At res_wcs_hbt_bcs_3v0_hot no operating point of the bench converged at all. Gmin stepping, source stepping and the transient operating point failed for the first operating point and again for the AC analyses, and we stopped the run after 810 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - PMOS corner
+     - MOS
+     - Temperature (C)
      - Loop gain at 1 Hz (real part)
      - tap (V)
-   * - ss_cold_3v6
-     - slow
-     - 8776
-     - 1.1317
    * - typical
-     - typical
+     - tt
+     - 27
      - 7998
      - 1.1629
+   * - slow_cold
+     - ss
+     - -40
+     - 9013
+     - 1.1317
+   * - ss_cold_3v6
+     - ss
+     - -40
+     - 8776
+     - 1.1317
+   * - fs_cold
+     - fs
+     - -40
+     - 9438
+     - 1.1304
    * - sf_cold
-     - fast
+     - sf
+     - -40
      - -13.8
      - 1.1675
    * - sf_hot
-     - fast
+     - sf
+     - 160
      - -386.5
      - 1.2290
+   * - fs_hot
+     - fs
+     - 160
+     - -380.9
+     - 1.2290
    * - ff_hot_3v0
-     - fast
+     - ff
+     - 160
      - -400.5
      - 1.2315
    * - fast_hot
-     - fast
+     - ff
+     - 160
      - -441.9
      - 1.2316
 
-The loop gain values are the first line of loop_gain.txt in each run folder. The common factor of the failing runs is the fast PMOS corner. @fs_loop@
+The loop gain values are the first line of loop_gain.txt in each run folder. Every 160 C corner that converged reads about -390, whatever its MOS corner, and sf_cold reads -13.8. The results table of the project's read-me (section Results) gives 92.28 deg at fast_hot from an earlier state of the design, so the sign has turned since that run.
 
 We checked at ff_hot_3v0 that the figure is not a convergence accident, with copies of the bench's deck outside the project. The bench's operating point is the running state, with tap at 1.231 V and 13.2 uA from vdd, the same current and tap that core_startup settles to in transient at this corner. Each AC analysis solves its own operating point again, through failed gmin stepping and then source stepping, and the log shows resistor voltages above vmax on the way. We ran both AC analyses again from node sets written from the first operating point. They converged directly and gave the same loop gain to four digits, so the AC analyses do linearise about the running state.
 
@@ -599,15 +672,15 @@ The bench gave no value at sf_cold, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold an
    * - Corner
      - How far the bench got
    * - sf_cold
-     - 3 levels converged and put the balance at -1547068000.0000 V. The next level's sweep found no flip.
+     - Two levels converged and put the balance at 1.1328 V. The next level's sweep found no flip.
    * - fs_cold
      - The first operating point of the run failed, before any search.
    * - fs_hot
-     - 4 levels converged and put the balance at 1.2330 V. The next level's sweep found no flip.
+     - Four levels converged and put the balance at 1.2330 V. The next level's sweep found no flip.
    * - res_wcs_hbt_bcs_3v0_cold
-     - 4 levels converged and put the balance at 1.1221 V. The next level's sweep found no flip.
+     - Four levels converged and put the balance at 1.1221 V. The next level's sweep found no flip.
    * - res_wcs_hbt_bcs_3v0_hot
-     - 4 levels converged and put the balance at 1.2153 V. The next level's sweep found no flip.
+     - Four levels converged and put the balance at 1.2153 V. The next level's sweep found no flip.
 
 This is the failure that the trip bench meets now and then near the balance, and the trip bench retries such a point with a lower gmin and then a millikelvin either side. The settle bench has no such retry. Nothing in these runs shows a comparator that does not decide, since no transient was reached.
 
@@ -1114,7 +1187,7 @@ A shift of VBE4 by dV moves the trip by dV / S, where S is the slope of A less t
      - -6.6
      - about -6
 
-The account holds for the resistor alone to 0.2 C. The HBT corner moves the trip 0.8 C further than its Is alone, which we put down to the kit's base-current scaling that comes with the same corner and that this account leaves out.
+The last column holds the runs of the first cut that the specification's design review gives in case C1. The account holds for the resistor alone to 0.2 C. The HBT corner moved the trip 0.8 C further than its Is alone accounts for. The same corner also scales the ideal base current by 1.33 and the emitter and base resistances, which this account leaves out, and we have not split that 0.8 C among them.
 
 Open items
 ----------
