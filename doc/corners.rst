@@ -90,15 +90,15 @@ The table counts each run by what signoff printed for it. Met means every row th
      - No value
      - Not run yet
    * - core_loop
-     - ss_cold_3v6, fs_cold, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold
+     - ss_cold_3v6, fs_cold, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_bcs_hbt_wcs_3v0_cold
      - none
-     - ff_hot_3v0, sf_cold, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot
-     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - ff_hot_3v0, sf_cold, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_hot
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - core_startup
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
      - none
      - none
-     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - core_leakage
      - ff_hot_3v0, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot
      - none
@@ -110,20 +110,20 @@ The table counts each run by what signoff printed for it. Met means every row th
      - sf_cold, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot
      - res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - level_up
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
      - none
      - none
-     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - buffer
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
      - none
      - none
-     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - startup
-     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot
-     - ff_hot_3v0
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold
+     - ff_hot_3v0, res_bcs_hbt_wcs_3v0_hot
      - ss_cold_3v6
-     - res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_bcs_hbt_wcs_3v6_hot
    * - transfer
      - none
      - none
@@ -209,19 +209,19 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - pass
      - 29
    * - res_wcs_hbt_bcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - run failed
+     - run failed
+     - run failed
+     - run failed
+     - no value
+     - 332
    * - res_bcs_hbt_wcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.143
+     - 79.64
+     - 114.5
+     - 98.82
+     - pass
+     - 22
    * - res_bcs_hbt_wcs_3v0_hot
      - not run
      - not run
@@ -395,21 +395,21 @@ Bench core_startup, rows core_startup (within 1 % of the final current at most 1
      - pass, pass
      - 125
    * - res_wcs_hbt_bcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 28.57
+     - 0.000222
+     - 1.364
+     - 4.285
+     - 1.955
+     - pass, pass
+     - 116
    * - res_bcs_hbt_wcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 32.2
+     - 5.42e-07
+     - 0.7443
+     - 1.013
+     - 0.7433
+     - pass, pass
+     - 117
    * - res_bcs_hbt_wcs_3v0_hot
      - not run
      - not run
@@ -773,21 +773,21 @@ Bench level_up. No row applies. The delays are from the input's half swing to th
      - 0.007797
      - 2
    * - res_wcs_hbt_bcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.03528
+     - 0.08481
+     - 3.6
+     - 1.38e-06
+     - 0.7991
+     - 5.365
+     - 2
    * - res_bcs_hbt_wcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.263
+     - 0.04857
+     - 3
+     - 2.97e-11
+     - 2.17e-05
+     - 0.003905
+     - 2
    * - res_bcs_hbt_wcs_3v0_hot
      - not run
      - not run
@@ -904,21 +904,21 @@ Bench buffer. No row applies. OTP must follow hold or a hot comparator, so it re
      - 0.1063
      - 4
    * - res_wcs_hbt_bcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.32
+     - 3.13e-05
+     - 1.32
+     - 0.004068
+     - 0.6664
+     - 31.42
+     - 3
    * - res_bcs_hbt_wcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.08
+     - 1.89e-08
+     - 1.08
+     - 0.0112
+     - 0.5646
+     - 0.03441
+     - 3
    * - res_bcs_hbt_wcs_3v0_hot
      - not run
      - not run
@@ -1011,29 +1011,29 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - pass, pass, pass
      - 290
    * - res_bcs_hbt_wcs_3v0_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 3.094
+     - pass, pass, pass
+     - 383
    * - res_bcs_hbt_wcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 13.65
+     - pass, pass, miss
+     - 327
    * - res_bcs_hbt_wcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 3.113
+     - pass, pass, pass
+     - 360
    * - res_bcs_hbt_wcs_3v6_hot
      - not run
      - not run
@@ -1042,6 +1042,8 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - not run
      - not run
      - 
+
+Every run that finished has wrong_otp = 0. Each searched to codes 15 and 16 and applied 15, the same code that the operating-point calibration gives at its temperature, and OTP became valid at 1.300 ms, where the controller's schedule puts done. The supply current after calibration follows the core current, which rises with temperature and falls with the sheet resistance. The cold corners draw 1.9 to 3.1 uA. At 160 C the corners with wcs resistors draw 9.4 uA, and those with bcs resistors and ff_hot_3v0 draw 13.7 uA, above the 10 uA of our stretch row supply_current_corners. The specification's own row supply_current holds at typical only. The settle bench shows where the hot current goes. Its supply of the core cell, which feeds the PTAT mirror legs and the comparator mirror, carries 8.9 uA at ff_hot_3v0 against 1.4 uA at ss_cold_3v6.
 
 At ss_cold_3v6 the power-up run stopped 5.04 us into the supply ramp with "timestep too small" at node xptat.dr, and gave no figures. We ran its deck again outside the project with the PTAT cell's nodes saved, and it stopped at the same time and node. Node dr lies between the base-current return's PMOS xmr, whose gate is pg, and its cascode xmrc, whose gate is pcas. It carries no capacitor of its own. At the stop vdd was 1.815 V and the start-up's kick node 1.445 V, so the start-up was pulling pcas down (0.686 V and falling at 0.4 V/us) while the core had not started (tap at 2 mV). Node dr sat at 1.487 V and fell with pcas, its only conduction through xmrc while xmr, with 51 mV from source to gate at -40 C and ss, was off. This is the same kind of node as the start-up chain nodes that stopped the power-up run on the first cut, a node between two devices that are nearly off with no capacitance of its own, and there the fix was a small capacitor from vdd on each chain node. We have not changed the circuit.
 
