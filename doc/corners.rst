@@ -90,15 +90,15 @@ The table counts each run by what signoff printed for it. Met means every row th
      - No value
      - Not run yet
    * - core_loop
-     - ss_cold_3v6, fs_cold, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_bcs_hbt_wcs_3v0_cold
+     - ss_cold_3v6, fs_cold, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold
      - none
      - ff_hot_3v0, sf_cold, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_hot
-     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_hot
    * - core_startup
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
      - none
      - none
-     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - none
    * - core_leakage
      - ff_hot_3v0, sf_hot, fs_hot, res_wcs_hbt_bcs_3v0_hot
      - none
@@ -110,25 +110,34 @@ The table counts each run by what signoff printed for it. Met means every row th
      - sf_cold, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot
      - res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - level_up
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
      - none
      - none
-     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - none
    * - buffer
-     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold
+     - ss_cold_3v6, ff_hot_3v0, sf_cold, sf_hot, fs_cold, fs_hot, res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
      - none
      - none
-     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - none
    * - startup
      - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold
-     - ff_hot_3v0, res_bcs_hbt_wcs_3v0_hot
+     - ff_hot_3v0, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_hot
      - ss_cold_3v6
-     - res_bcs_hbt_wcs_3v6_hot
+     - none
    * - transfer
      - none
      - none
      - none
      - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+
+Four things stand out.
+
+1. The core_loop bench gives no phase margin at any 160 C corner or at sf_cold. At most of them it reads a negative loop gain at DC, and the sign-off corner fast_hot reads the same on this design. The closed loop itself is stable there in transient, so the row needs a bench that opens the loop where no other path crosses it (see PTAT loop phase margin). At the tt 160 C crossings no operating point of the bench converges at all.
+2. The settle bench loses its balance search to operating points that do not converge at half the corners we ran, so the decision time is not known there. No transient was reached at those corners.
+3. The power-up run at ss_cold_3v6 stops 5 us into the supply ramp on a timestep failure at node xptat.dr. Every other power-up run has wrong_otp = 0, and the hot corners draw up to 13.7 uA, above our 10 uA stretch row.
+4. Core start-up, leakage start-up, the level shifter and the buffer meet their rows or work at every corner run.
+
+The resistor and HBT crossings move the trip as the first-order account predicts, which we compare in Trip against the resistor and HBT corners.
 
 PTAT loop phase margin
 ----------------------
@@ -230,12 +239,12 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - not run
      - 
    * - res_bcs_hbt_wcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.143
+     - 79.47
+     - 114.5
+     - 98.81
+     - pass
+     - 33
    * - res_bcs_hbt_wcs_3v6_hot
      - not run
      - not run
@@ -244,7 +253,7 @@ Bench core_loop, row core_phase_margin: phase margin at least 45 deg.
      - not run
      - 
 
-The bench stops with "loop gain is negative at the lowest frequency" at ff_hot_3v0, sf_cold, sf_hot and fs_hot, so the row has no value there. It does the same at the sign-off corner fast_hot on this design, which we ran once for comparison with the same command (``--corner fast_hot``, 17 s). Typical (99.71 deg) and slow_cold (100.33 deg) pass, and so does every other cold corner that we ran. At res_wcs_hbt_bcs_3v0_hot no operating point of the bench converged at all. Gmin stepping, source stepping and the transient operating point failed for the first operating point and again for the AC analyses, and we stopped the run after 810 s.
+The bench stops with "loop gain is negative at the lowest frequency" at ff_hot_3v0, sf_cold, sf_hot and fs_hot, so the row has no value there. It does the same at the sign-off corner fast_hot on this design, which we ran once for comparison with the same command (``--corner fast_hot``, 17 s). Typical (99.71 deg) and slow_cold (100.33 deg) pass, and so does every other cold corner that we ran. At res_wcs_hbt_bcs_3v0_hot and res_wcs_hbt_bcs_3v6_hot no operating point of the bench converged at all. Gmin stepping, source stepping and the transient operating point failed for the first operating point, and at 3v0 again for the first AC analysis. We stopped these two runs while they were still trying, after 810 s and 332 s.
 
 .. list-table::
    :header-rows: 1
@@ -411,29 +420,29 @@ Bench core_startup, rows core_startup (within 1 % of the final current at most 1
      - pass, pass
      - 117
    * - res_bcs_hbt_wcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 35.11
+     - 0.000128
+     - 2.274
+     - 4.411
+     - 2.855
+     - pass, pass
+     - 126
    * - res_bcs_hbt_wcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 31.86
+     - 7.14e-07
+     - 0.7443
+     - 1.015
+     - 0.7433
+     - pass, pass
+     - 118
    * - res_bcs_hbt_wcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 29.79
+     - 0.000132
+     - 2.275
+     - 4.428
+     - 2.855
+     - pass, pass
+     - 120
 
 Every corner meets both rows. The 160 C corners show the collector leakage of the full arrays as the gap between the Q4 collector current and the core current (0.59 uA at ff_hot_3v0 and sf_hot), which the dummies balance.
 
@@ -789,29 +798,29 @@ Bench level_up. No row applies. The delays are from the input's half swing to th
      - 0.003905
      - 2
    * - res_bcs_hbt_wcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.1359
+     - 0.07796
+     - 3
+     - 1.41e-06
+     - 0.678
+     - 4.692
+     - 2
    * - res_bcs_hbt_wcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.134
+     - 0.05421
+     - 3.6
+     - 1.54e-10
+     - 9.53e-05
+     - 0.007797
+     - 2
    * - res_bcs_hbt_wcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 0.03528
+     - 0.08481
+     - 3.6
+     - 1.38e-06
+     - 0.7991
+     - 5.365
+     - 2
 
 Every corner reaches both rails. The largest delay is under 0.25 us, against a clock period of 20 us.
 
@@ -920,29 +929,29 @@ Bench buffer. No row applies. OTP must follow hold or a hot comparator, so it re
      - 0.03441
      - 3
    * - res_bcs_hbt_wcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.08
+     - 3.44e-05
+     - 1.08
+     - 0.00625
+     - 0.5609
+     - 26.57
+     - 3
    * - res_bcs_hbt_wcs_3v6_cold
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.32
+     - 4.33e-08
+     - 1.32
+     - 0.006724
+     - 0.6497
+     - 0.1063
+     - 3
    * - res_bcs_hbt_wcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 1.32
+     - 3.13e-05
+     - 1.32
+     - 0.004068
+     - 0.6664
+     - 31.42
+     - 3
 
 Every corner gives the right level in all four states. The input threshold stays between 0.55 and 0.67 V, near half of vdd_logic. The logic-rail current reaches 115 nA at ff_hot_3v0, which is leakage of the 1.2 V devices at 160 C.
 
@@ -1035,13 +1044,13 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
      - pass, pass, pass
      - 360
    * - res_bcs_hbt_wcs_3v6_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15, 16, 15
+     - 15
+     - 1.3
+     - 0
+     - 13.67
+     - pass, pass, miss
+     - 307
 
 Every run that finished has wrong_otp = 0. Each searched to codes 15 and 16 and applied 15, the same code that the operating-point calibration gives at its temperature, and OTP became valid at 1.300 ms, where the controller's schedule puts done. The supply current after calibration follows the core current, which rises with temperature and falls with the sheet resistance. The cold corners draw 1.9 to 3.1 uA. At 160 C the corners with wcs resistors draw 9.4 uA, and those with bcs resistors and ff_hot_3v0 draw 13.7 uA, above the 10 uA of our stretch row supply_current_corners. The specification's own row supply_current holds at typical only. The settle bench shows where the hot current goes. Its supply of the core cell, which feeds the PTAT mirror legs and the comparator mirror, carries 8.9 uA at ff_hot_3v0 against 1.4 uA at ss_cold_3v6.
 
@@ -1191,6 +1200,32 @@ A shift of VBE4 by dV moves the trip by dV / S, where S is the slope of A less t
 
 The last column holds the runs of the first cut that the specification's design review gives in case C1. The account holds for the resistor alone to 0.2 C. The HBT corner moved the trip 0.8 C further than its Is alone accounts for. The same corner also scales the ideal base current by 1.33 and the emitter and base resistances, which this account leaves out, and we have not split that 0.8 C among them.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (C)
+     - Release (C)
+     - Trip from typical (C)
+     - Account (C)
+
 Open items
 ----------
 
+These runs were not made in the time of this first cut, and each table says "not run" where they belong.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners not run
+   * - core_loop
+     - res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_hot
+   * - core_leakage
+     - res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_hot
+   * - settle
+     - res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+   * - transfer
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+
+The loop-gain bench, the settle bench's missing retry and the node xptat.dr need changes to files outside this document, and we have not made them.
