@@ -61,7 +61,7 @@ The corners are defined in the design configuration (benches/design.toml), which
      - bcs
      - wcs
 
-The kit's resistor corners set the rhigh sheet resistance to 1020 ohm/sq (bcs), 1360 ohm/sq (typical) and 1700 ohm/sq (wcs). Its HBT corners scale the npn13G2 saturation current Is by 1.26 (bcs) and 0.74 (wcs), and the ideal base current by 0.67 and 1.33, so the current gain also moves by a factor of about 1.9 either way.
+The kit's resistor corners set the rhigh sheet resistance to 1020 ohm/sq (bcs), 1360 ohm/sq (typical) and 1700 ohm/sq (wcs). Its HBT corners scale the npn13G2 saturation current Is by 1.26 (bcs) and 0.74 (wcs), and the ideal base current by 0.67 and 1.33, so the current gain also moves by a factor of about 1.8 to 1.9 either way.
 
 How we ran them
 ---------------
@@ -72,7 +72,13 @@ Every run is one bench at one corner, from the worktree root, on one thread:
 
    signoff sim benches/design.toml BENCH --corner CORNER --out build/signoff/cross/BENCH_CORNER -j 1
 
-BENCH and CORNER are the bench and the table row. The power-up bench adds ``--samples 0``. Without it, the mismatch row power_up_mismatch, which asks for five seeds at typical, runs its five seeds at the crossing corner as well, and one corner costs six power-up runs. The CPU time in each table is the user and system time of that whole command, as /usr/bin/time gives it, so it includes the bench's own operating-point calibration where there is one. A run folder keeps each run's deck and ngspice log.
+BENCH and CORNER are the bench and the table row. The power-up runs at the eight resistor and HBT crossings add ``--samples 0`` and write to their own folder:
+
+.. code-block:: sh
+
+   signoff sim benches/design.toml startup --corner CORNER --samples 0 --out build/signoff/cross/startup_CORNER___samples_0 -j 1
+
+Without ``--samples 0`` the mismatch row power_up_mismatch, which asks for five seeds at typical, runs its five seeds at the crossing corner as well, and one corner costs six power-up runs. The first two power-up runs, at ss_cold_3v6 and ff_hot_3v0, went without it, and we stopped them during their seeds (see Whole-circuit power-up). For comparison we also ran core_loop at the sign-off corners typical, slow_cold and fast_hot, and the vtr bench at typical, with the same command. The CPU time in each table is the user and system time of that whole command, as /usr/bin/time gives it, so it includes the bench's own operating-point calibration where there is one. A run folder keeps each run's deck and ngspice log.
 
 Pass and miss in the tables follow the rows that signoff prints for the run, against the limits in the sign-off configuration. The level shifter and buffer have no row, so their tables give the figures alone.
 
@@ -125,19 +131,18 @@ The table counts each run by what signoff printed for it. Met means every row th
      - ss_cold_3v6
      - none
    * - transfer
+     - res_wcs_hbt_bcs_3v0_hot
+     - res_bcs_hbt_wcs_3v0_hot
      - none
-     - none
-     - none
-     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
 
-Four things stand out.
+Five things stand out.
 
-1. The core_loop bench gives no phase margin at any 160 C corner or at sf_cold. At most of them it reads a negative loop gain at DC, and the sign-off corner fast_hot reads the same on this design. The closed loop itself is stable there in transient, so the row needs a bench that opens the loop where no other path crosses it (see PTAT loop phase margin). At the tt 160 C crossings no operating point of the bench converges at all.
-2. The settle bench loses its balance search to operating points that do not converge at half the corners we ran, so the decision time is not known there. No transient was reached at those corners.
+1. The core_loop bench gives no phase margin at any 160 C corner or at sf_cold. At most of them it reads a negative loop gain at DC, and the sign-off corner fast_hot reads the same on this design. The closed loop itself is stable there in transient, so the row needs a bench that opens the loop where no other path crosses it (see PTAT loop phase margin). At the two tt 160 C crossings that we ran, no operating point of the bench converges at all.
+2. The settle bench loses its balance search to operating points that do not converge at five of the eight corners we ran, so the decision time is not known there. No transient was reached at those corners.
 3. The power-up run at ss_cold_3v6 stops 5 us into the supply ramp on a timestep failure at node xptat.dr. Every other power-up run has wrong_otp = 0, and the hot corners draw up to 13.7 uA, above our 10 uA stretch row.
 4. Core start-up, leakage start-up, the level shifter and the buffer meet their rows or work at every corner run.
-
-The resistor and HBT crossings move the trip as the first-order account predicts, which we compare in Trip against the resistor and HBT corners.
+5. The resistor and HBT crossings move the trip as the first-order account predicts, to 0.8 C. At res_bcs_hbt_wcs_3v0_hot the closed loop trips at 149.5 C, above the trip row's 148 C, and at res_wcs_hbt_bcs_3v0_hot at 133.5 C. Nearly half of the 16 C between them is the kit's Is spread, which no calibration sees (see Trip against the resistor and HBT corners).
 
 PTAT loop phase margin
 ----------------------
@@ -313,7 +318,7 @@ The loop gain values are the first line of loop_gain.txt in each run folder. Eve
 
 We checked at ff_hot_3v0 that the figure is not a convergence accident, with copies of the bench's deck outside the project. The bench's operating point is the running state, with tap at 1.231 V and 13.2 uA from vdd, the same current and tap that core_startup settles to in transient at this corner. Each AC analysis solves its own operating point again, through failed gmin stepping and then source stepping, and the log shows resistor voltages above vmax on the way. We ran both AC analyses again from node sets written from the first operating point. They converged directly and gave the same loop gain to four digits, so the AC analyses do linearise about the running state.
 
-The closed loop is stable about that state in the time domain. A 20 nA current step into tap for 40 us, in the same deck, moved tap by at most 0.75 mV, and tap came back to within 4 uV of its operating point while the step was still on. Core_startup at the same corners settles from the supply ramp in 34 to 38 us with no sign of a second state. A stable closed loop with a return ratio of -400 at DC means that the loop as opened at this probe holds a positive inner loop of its own, or that the probe does not see every path through tap. In this bench the cascode reference vcas is taken from the PTAT cell's own tap port, which sits on the follower side of the probe, so the cascode bias moves with the injected signal and not with the bases. We have not traced which path turns the sign at fast PMOS. The phase margin at these corners is therefore unknown, and the row needs a bench that opens the loop where no other path crosses it.
+The closed loop is stable about that state in the time domain. A 20 nA current step into tap for 40 us, in the same deck, moved tap by at most 0.75 mV, and tap came back to within 4 uV of its operating point while the step was still on. Core_startup at the same corners settles from the supply ramp in 34 to 38 us with no sign of a second state. A stable closed loop with a return ratio of -400 at DC means that the loop as opened at this probe holds a positive inner loop of its own, or that the probe does not see every path through tap. In this bench the cascode reference vcas is taken from the PTAT cell's own tap port, which sits on the follower side of the probe, so the cascode bias moves with the injected signal and not with the bases. We have not traced which path turns the sign at these corners. The phase margin at these corners is therefore unknown, and the row needs a bench that opens the loop where no other path crosses it.
 
 PTAT core start-up
 ------------------
@@ -1054,7 +1059,7 @@ Bench startup at ss_cold_3v6, ff_hot_3v0 and the eight resistor and HBT crossing
 
 Every run that finished has wrong_otp = 0. Each searched to codes 15 and 16 and applied 15, the same code that the operating-point calibration gives at its temperature, and OTP became valid at 1.300 ms, where the controller's schedule puts done. The supply current after calibration follows the core current, which rises with temperature and falls with the sheet resistance. The cold corners draw 1.9 to 3.1 uA. At 160 C the corners with wcs resistors draw 9.4 uA, and those with bcs resistors and ff_hot_3v0 draw 13.7 uA, above the 10 uA of our stretch row supply_current_corners. The specification's own row supply_current holds at typical only. The settle bench shows where the hot current goes. Its supply of the core cell, which feeds the PTAT mirror legs and the comparator mirror, carries 8.9 uA at ff_hot_3v0 against 1.4 uA at ss_cold_3v6.
 
-At ss_cold_3v6 the power-up run stopped 5.04 us into the supply ramp with "timestep too small" at node xptat.dr, and gave no figures. We ran its deck again outside the project with the PTAT cell's nodes saved, and it stopped at the same time and node. Node dr lies between the base-current return's PMOS xmr, whose gate is pg, and its cascode xmrc, whose gate is pcas. It carries no capacitor of its own. At the stop vdd was 1.815 V and the start-up's kick node 1.445 V, so the start-up was pulling pcas down (0.686 V and falling at 0.4 V/us) while the core had not started (tap at 2 mV). Node dr sat at 1.487 V and fell with pcas, its only conduction through xmrc while xmr, with 51 mV from source to gate at -40 C and ss, was off. This is the same kind of node as the start-up chain nodes that stopped the power-up run on the first cut, a node between two devices that are nearly off with no capacitance of its own, and there the fix was a small capacitor from vdd on each chain node. We have not changed the circuit.
+At ss_cold_3v6 the power-up run stopped 5.04 us into the supply ramp with "timestep too small" at node xptat.dr, and gave no figures. We ran its deck again outside the project with the PTAT cell's nodes saved, and it stopped at the same time and node. Node dr lies between the base-current return's PMOS xmr, whose gate is pg, and its cascode xmrc, whose gate is pcas. It carries no capacitor of its own. At the stop vdd was 1.815 V and the start-up's kick node 1.445 V, so the start-up was pulling pcas down (0.686 V and falling at 0.4 V/us) while the core had not started (tap at 2 mV). Node dr sat at 1.487 V and fell with pcas, its only conduction through xmrc while xmr, with 51 mV from source to gate at -40 C and ss, was off. This is the same kind of node as the start-up chain nodes that stopped the power-up run on the first cut, a node between two devices that are nearly off with no capacitance of its own, and there the fix was a small capacitor from vdd on each chain node (see Design failures). We have not changed the circuit.
 
 The first command at ss_cold_3v6 ran without ``--samples 0`` and so also ran mismatch seeds of the row power_up_mismatch at this corner before we stopped it. The two seeds that finished came up right. Seed 1 searched to codes 21 and 12, applied 20 against 20 from operating points, drew 1.93 uA and had a valid OTP at 1.300 ms. Seed 2 searched to 14 and 16, applied 15 against 15, drew 1.84 uA and had a valid OTP at 1.300 ms. Both had wrong_otp = 0. Their figures are in build/signoff/cross/startup_ss_cold_3v6/spec/startup/ss_cold_3v6_sample_1 and _sample_2. So the corner calibrates and powers up when the ramp gets past 5 us.
 
@@ -1087,14 +1092,14 @@ Bench transfer at the eight resistor and HBT crossings. It calibrates at the cor
      - not run
      - 
    * - res_wcs_hbt_bcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15
+     - 133.5
+     - 113.5
+     - 20
+     - 0
+     - 187.5
+     - pass, pass
+     - 730
    * - res_wcs_hbt_bcs_3v6_cold
      - not run
      - not run
@@ -1123,14 +1128,14 @@ Bench transfer at the eight resistor and HBT crossings. It calibrates at the cor
      - not run
      - 
    * - res_bcs_hbt_wcs_3v0_hot
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
+     - 15
+     - 149.5
+     - 127.5
+     - 22
+     - 1
+     - 187.5
+     - miss, pass
+     - 680
    * - res_bcs_hbt_wcs_3v6_cold
      - not run
      - not run
@@ -1200,14 +1205,32 @@ A shift of VBE4 by dV moves the trip by dV / S, where S is the slope of A less t
 
 The last column holds the runs of the first cut that the specification's design review gives in case C1. The account holds for the resistor alone to 0.2 C. The HBT corner moved the trip 0.8 C further than its Is alone accounts for. The same corner also scales the ideal base current by 1.33 and the emitter and base resistances, which this account leaves out, and we have not split that 0.8 C among them.
 
+The release moves the same way. There node A carries I/2 through R4 and R5, equals the threshold at 120 C (1.2124 V), and rises at 1.2124 V / 393.15 K = 3.08 mV/K against the threshold's 0.53 mV/K, so S = 2.55 mV/K and VT = 33.9 mV.
+
+We ran the transfer bench at one supply and temperature for both crossings in the time of this first cut, at 3.0 V with power-up at 160 C. Each edge lies within half a degree of the value given, the midpoint of its 1 C step.
+
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Trip (C)
      - Release (C)
-     - Trip from typical (C)
-     - Account (C)
+     - Trip shift by the account (C)
+     - Release shift by the account (C)
+   * - res_wcs_hbt_bcs_3v0_hot
+     - 133.5
+     - 113.5
+     - -6.6
+     - -6.0
+   * - res_bcs_hbt_wcs_3v0_hot
+     - 149.5
+     - 127.5
+     - +8.6
+     - +7.8
+
+The two crossings trip 16.0 C apart and release 14.0 C apart. The account gives 15.2 C and 13.8 C. Of the 15.2 C between the trips, 7.8 C comes from the kit's Is spread (4.4 C from Is at 0.74 and 3.4 C from Is at 1.26) and 7.5 C from its sheet resistance spread. The 0.8 C left over is close to the HBT corner's excess in the first-cut runs of case C1, and it lies within the 1 C resolution of the two edges. Taking the account's shifts off the two trips leaves 140.1 and 140.9 C, within a degree of each other, for the trip that these runs imply at typical resistors and HBTs.
+
+So the trip at these crossings is what the kit's spread of Is and sheet resistance gives, and calibration cannot remove either. At res_bcs_hbt_wcs_3v0_hot the trip is 149.5 C, above the trip row's 148 C, and the transfer bench counts the point at 149 C, still cold, as a wrong state (row transfer_corners). Res_wcs_hbt_bcs_3v0_hot trips at 133.5 C, inside the trip row and below the stretch row's 135 C. The hysteresis is 20.0 and 22.0 C, inside its row. Either part alone, -3.4 to +4.4 C for Is and -3.3 to +4.2 C for the sheet resistance, keeps the trip inside 132 to 148 C. Only the two together at the same extreme take it past. Whether a die can carry bcs resistors with wcs HBTs is a question for the kit's statistics. As the specification's rows stand, these two crossings either stay as corners of their own or are listed with this analysis.
 
 Open items
 ----------
@@ -1226,6 +1249,6 @@ These runs were not made in the time of this first cut, and each table says "not
    * - settle
      - res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
    * - transfer
-     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v0_hot, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v0_hot, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
+     - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
 
 The loop-gain bench, the settle bench's missing retry and the node xptat.dr need changes to files outside this document, and we have not made them.
