@@ -27,9 +27,7 @@ EDGE_SPAN_C = 2.0
 RETRY_SHIFT_C = 0.25
 
 # Before calibration a seed can trip beyond the window, where the core folds back. That edge is
-# projected from a knob of 150 mV, about 50 C, at the window's hot end.
-FAR_KNOB_RANGE_V = 0.15
-FAR_KNOB_STEP_V = 0.0005
+# projected from the first stage's output at the window's hot end (TripBench.beyond_window).
 EDGE_GUESS = {"trip": 140.0, "release": 120.0}
 
 
@@ -141,6 +139,17 @@ def edge_temperature(cool, cool_flip, warm, warm_flip):
     return cool + (warm - cool) * cool_flip / (cool_flip - warm_flip)
 
 
+def projected_edge(cool, cool_margin, warm, warm_margin):
+    """Temperature where the first stage's margin d1 - g reaches zero, on the line through two points."""
+    if not warm > cool:
+        raise ValueError(f"projection points out of order: {cool} and {warm}")
+    if not warm_margin < cool_margin:
+        raise calibration.SearchError("the first stage does not approach its decision with temperature")
+    if warm_margin <= 0:
+        raise calibration.SearchError("the first stage has passed its decision, yet the comparator reads cold")
+    return warm + warm_margin * (warm - cool) / (cool_margin - warm_margin)
+
+
 class TripBench:
     def __init__(self, environment, held=True):
         self.vdd = float(environment["SIGNOFF_VDD"])
@@ -150,6 +159,8 @@ class TripBench:
         folder = Path(environment.get("SIGNOFF_DIR", "."))
         self.session = spice.Session(bench_deck(environment, held), folder / "ngspice.log")
         self.sweeps = 0
+        self.last_sweep = ([], [])
+        self.projected = False
 
     def set_supply(self, vdd):
         self.vdd = vdd
@@ -190,11 +201,11 @@ class TripBench:
         finally:
             self.temperature = bench_temperature
 
-    def flips(self, cool, warm, reach=KNOB_RANGE_V, step=KNOB_STEP_V):
+    def flips(self, cool, warm, low=-KNOB_RANGE_V, high=KNOB_RANGE_V, step=KNOB_STEP_V):
         """Flip voltage of the knob at two temperatures, in one nested sweep."""
-        steps = round(2 * reach / step)
-        knobs = [-reach + index * step for index in range(steps + 1)]
-        self.run(f"dc v.xdut.vknob {-reach} {reach} {step} temp {cool} {warm} {warm - cool}")
+        steps = round((high - low) / step)
+        knobs = [low + index * step for index in range(steps + 1)]
+        self.run(f"dc v.xdut.vknob {low} {high} {step} temp {cool} {warm} {warm - cool}")
         levels = self.session.vector("cmp_logic")
         if len(levels) != 2 * len(knobs):
             raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {2 * len(knobs)}")
@@ -208,6 +219,9 @@ class TripBench:
         self.run(f"dc temp {SEARCH_LOW_C} {SEARCH_HIGH_C} {SEARCH_STEP_C}")
         levels = self.session.vector("cmp_logic")
         temperatures = [SEARCH_LOW_C + index * SEARCH_STEP_C for index in range(len(levels))]
+        first_stage = self.session.vector("xdut.xcomparator.d1")
+        mirror = self.session.vector("xdut.g")
+        self.last_sweep = (temperatures, [d1 - g for d1, g in zip(first_stage, mirror)])
         hot = [level > 0.5 * self.vdd_logic for level in levels]
         if hot[0]:
             raise calibration.SearchError(f"already hot at {SEARCH_LOW_C}")
@@ -217,12 +231,14 @@ class TripBench:
         raise calibration.SearchError(f"still cold at {SEARCH_HIGH_C}")
 
     def beyond_window(self):
-        """Flip temperature past the search window, extrapolated from the flip voltage at its hot end."""
-        cool, warm = SEARCH_HIGH_C - 0.5 * EDGE_SPAN_C, SEARCH_HIGH_C + 0.5 * EDGE_SPAN_C
-        cool_flip, warm_flip = self.flips(cool, warm, FAR_KNOB_RANGE_V, FAR_KNOB_STEP_V)
-        if not all(abs(flip) < FAR_KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
-            raise calibration.SearchError(f"no flip within {FAR_KNOB_RANGE_V} V of A at {SEARCH_HIGH_C} C")
-        return edge_temperature(cool, cool_flip, warm, warm_flip)
+        """Flip temperature past the search window, projected from the first stage's output.
+
+        The first stage's output d1 against the mirror diode g falls nearly linearly with
+        temperature and decides at about zero, so the line through the search sweep's last two
+        points gives the edge. Fresh operating points at the window's end failed for such seeds.
+        """
+        temperatures, margins = self.last_sweep
+        return projected_edge(temperatures[-2], margins[-2], temperatures[-1], margins[-1])
 
     def edge(self, code, ladder_closed, guess, extrapolate=False):
         """Temperature of the comparator's flip with the ladder held, near a guess.
@@ -252,6 +268,7 @@ class TripBench:
                 except calibration.SearchError as error:
                     if not (extrapolate and str(error).startswith("still cold")):
                         raise
+                    self.projected = True
                     return self.beyond_window()
             else:
                 break
@@ -268,6 +285,7 @@ def measure(bench):
         "release_c": release,
         "hysteresis_c": trip - release,
         "trip_uncalibrated_c": uncalibrated,
+        "trip_uncalibrated_projected": int(bench.projected),
         "code_straight": straight,
         "code_swapped": swapped,
         "code": code,

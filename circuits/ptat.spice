@@ -57,6 +57,9 @@ xms tap nbias vss vss sg13_hv_nmos w=10u l=8u ng=5 as=5p ad=5p ps=25u pd=25u
 xmr dr pg smr vdd sg13_hv_pmos w=1u l=6u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 xrmr vdd smr vdd rhigh w=0.5u l=1400u b=0
 xmrc nc pcas dr vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+* dr sits between two devices that are off at the start of the ramp, with only their junctions on it,
+* and swung away in the power-up run at ss, 3.6 V and -40 C. A small MIM to vdd makes it follow the ramp.
+xcdr vdd dr cap_cmim w=5u l=5u
 xnr nc vcas cr vss sg13_hv_nmos w=2u l=1u ng=1 as=1p ad=1p ps=5u pd=5u
 xqr0 cr br nb vss npn13G2 Nx=1 selft=0
 xqr1 cr br nb vss npn13G2 Nx=1 selft=0

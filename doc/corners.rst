@@ -1252,3 +1252,25 @@ These runs were not made in the time of this first cut, and each table says "not
      - res_wcs_hbt_bcs_3v0_cold, res_wcs_hbt_bcs_3v6_cold, res_wcs_hbt_bcs_3v6_hot, res_bcs_hbt_wcs_3v0_cold, res_bcs_hbt_wcs_3v6_cold, res_bcs_hbt_wcs_3v6_hot
 
 The loop-gain bench, the settle bench's missing retry and the node xptat.dr need changes to files outside this document, and we have not made them.
+
+What became of each miss
+------------------------
+
+The runs above were made on the schematic of commit 02ed415. Each miss is mended at its cause, kept as a row, or listed here with its analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Miss
+     - What we did
+   * - core_loop gave no phase margin at the 160 C corners and at sf_cold
+     - Mended in the bench. The probe now breaks the loop at the tap follower's source alone, so the sink and the vcas leg's return lie beyond it. fast_hot then reads 101.4 deg at 700 kHz on the extracted core. Row core_phase_margin at every sign-off corner.
+   * - settle gave no value at five crossings
+     - Mended in the bench. The balance search is two sweeps a code, each starting at least 8 mV from the balance, with KLU and a 1 Tohm shunt on every node. Row comparator_decision at every sign-off corner.
+   * - The power-up run stopped at ss_cold_3v6
+     - Mended in the circuit. A 5 um by 5 um MIM from vdd to node dr of the PTAT cell (xcdr). The crossing is kept in the design configuration and run again after the change.
+   * - Trip 149.5 C at res_bcs_hbt_wcs_3v0_hot, over the trip row's 148 C, and one wrong state in its transfer sweep
+     - Listed with the analysis above. The kit's Is spread and its sheet resistance spread give 15.2 C between the two crossings, which no power-up calibration sees. Either alone keeps the trip within its row.
+   * - Supply current 13.7 uA at ff_hot_3v0 and the bcs-resistor 160 C crossings
+     - Kept as the stretch row supply_current_corners, which fast_hot misses as well. The specification's row supply_current holds at typical. The hot current is the PTAT current through the mirror legs and the comparator mirror, and cutting it means a larger R3 at the same ratios.

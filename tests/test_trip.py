@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
-from trip import code_source, edge_temperature, held_top_level, knob_flip  # noqa: E402
+import calibration  # noqa: E402
+from trip import code_source, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -78,6 +79,23 @@ class EdgeTemperatureTest(unittest.TestCase):
             edge_temperature(141.0, -0.00175, 139.0, 0.001)
         with self.assertRaises(ValueError):
             edge_temperature(139.0, 0.001, 141.0, 0.001)
+
+
+class ProjectedEdgeTest(unittest.TestCase):
+    def test_known_projection(self):
+        # 90 mV at 170 C, 45 mV at 175 C: zero at 180 C
+        self.assertAlmostEqual(projected_edge(170.0, 0.090, 175.0, 0.045), 180.0, places=9)
+        self.assertAlmostEqual(projected_edge(170.0, 0.180, 175.0, 0.045), 176.666667, places=5)
+
+    def test_margin_that_grows_or_has_passed_fails(self):
+        with self.assertRaises(calibration.SearchError):
+            projected_edge(170.0, 0.045, 175.0, 0.090)
+        with self.assertRaises(calibration.SearchError):
+            projected_edge(170.0, 0.010, 175.0, -0.005)
+
+    def test_points_out_of_order_fail(self):
+        with self.assertRaises(ValueError):
+            projected_edge(175.0, 0.045, 170.0, 0.090)
 
 
 class CodeSourceTest(unittest.TestCase):

@@ -2,6 +2,8 @@
 
 tomtrip is a thermal-shutdown IP for IHP SG13G2 power-management chips. Its output OTP rises when the die reaches 140 C and falls again at 120 C, and the analog part draws under 10 uA from the 3.3 V rail. A PTAT current develops a voltage at node A, and a bandgap comparator, an 8:1 npn13G2 pair that is its own reference, flips when node A crosses its threshold. The comparator's complement output closes a switch across R5 while the die is cool, so node A jumps up once the comparator has flipped and the circuit holds its state until the die cools by about 20 C.
 
+The matched core, both 8:1 pairs with their ratio resistors and the PTAT mirror legs, is drawn by a short klayout.db script and signed off on its extracted netlist. Its drawn area is 315.97 um by 579.47 um, 0.1831 mm2 (core.area_um2 in signoff/tomtrip_core.toml).
+
 A small SystemVerilog controller calibrates the comparator at every power-up. It moves the comparator's bases to a tap of the PTAT core that sits on the comparator's threshold at any temperature, searches the trim code once with the comparator mirror straight and once swapped, and applies half the difference of the two codes. OTP is held high until the calibration is done.
 
 ## Block diagram
@@ -66,7 +68,19 @@ Two commands do all the set-up and checking on a machine with the tools below.
 | `make` | The main job. The whole circuit powers up from a 10 us ramp and calibrates with the controller in the loop at the typical corner, then its trip and release are found at 3.3 V, and the controller's codes in the power-up run are compared with the operating-point calibration. |
 | `make test` | The unit tests of our own measurement scripts, the controller's self-checking bench and its reset test. |
 
-Other targets are `make vtr` (comparator balance voltage over temperature), `make trim_step` (threshold step per trim code), `make transfer` (closed-loop sweep up and down) and `make signoff` (the whole sign-off run, as CI runs it).
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the core into build/gds/core.gds and checks two kit rules on it with layout/rules.py |
+| `make extracted` | Magic's netlist of the drawn core, with the schematic's selft=0 on every npn13G2, in build/pex/core.spice |
+| `make transfer` | Closed-loop sweep up and down at typical |
+| `make cal_temperature` | Seeds 1 to 10 calibrated at -40 C and at 160 C, their trip against the code found at 27 C |
+| `make sigma_split` | Trip spread with mismatch on one group of devices at a time (doc/sigma_split.rst) |
+| `make vtr`, `make trim_step` | The comparator's held benches, outside the sign-off (benches/design.toml) |
+| `make signoff` | The whole sign-off run, as CI runs it |
+
+benches/design.toml holds the benches and crossing corners that we run while designing, outside the sign-off. doc/corners.rst records the crossing runs.
 
 ### Required tools
 
@@ -76,9 +90,11 @@ Other targets are `make vtr` (comparator balance voltage over temperature), `mak
 | ngspice with libngspice and its code models | Every bench. The trip, transfer and power-up benches drive libngspice from Python. |
 | Icarus Verilog (iverilog, vvp) | The controller's benches, and the controller in the power-up run through d_cosim. |
 | Python 3 | Benches and tests, standard library only. |
-| IHP SG13G2 kit under $PDK_ROOT | Device models for ngspice. |
+| IHP SG13G2 kit under $PDK_ROOT | Device models for ngspice, the npn13G2 cell and the PCells for the layout. |
+| KLayout's Python module (klayout) | The core's layout script and the rule script. |
+| Magic and Netgen | DRC, LVS and extraction inside signoff. |
 
-.ci/run installs what is missing from Debian packages, builds the controller and the generated netlist, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
+.ci/run installs what is missing from Debian packages (and KLayout's module from PyPI), builds the controller, the generated netlist, the layout and the extracted core, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
 ## Ports
 
@@ -109,11 +125,12 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit a cell. core.spice is typed out by core_gen.py, and tomtrip.spice is the top level |
+| layout/ | core.py draws the core from core_gen.py's device records, rules.py checks LU.b and the wide-metal spacing, extracted.py restores selft=0 |
 | rtl/ | tomtrip_cal.sv, the calibration controller |
 | benches/ | ngspice decks and the Python command benches that signoff runs |
-| tests/ | Unit tests of the benches' measurements, the controller's benches (tests/logic), test inputs (tests/cases) |
-| signoff/ | The sign-off configuration, the specification's limits and the pending list |
-| doc/ | The design review with its tests, and the design failures met on the way |
+| tests/ | Unit tests of the benches' measurements and the layout scripts, the controller's benches (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
+| signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the specification's limits and the pending list |
+| doc/ | The design review with its tests, the design failures met on the way, the sigma split, the crossing corners and the layout plot |
 
 ## Status
 
