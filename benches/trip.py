@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -24,7 +25,13 @@ SEARCH_STEP_C = 5.0
 KNOB_RANGE_V = 0.03
 KNOB_STEP_V = 0.00025
 EDGE_SPAN_C = 2.0
-RETRY_SHIFT_C = 0.25
+# At slow_cold and fast_hot Newton could not follow the comparator's jump within a knob sweep at
+# the sign-off's reltol of 1e-4, and the fallback stepping failed there. The sweeps run at the
+# default 1e-3, which moves no flip by a step of the knob.
+SWEEP_RELTOL = 1e-3
+RELTOL = re.compile(r"\breltol\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+
+FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14))
 
 # Before calibration a seed can trip beyond the window, where the core folds back. That edge is
 # projected from the first stage's output at the window's hot end (TripBench.beyond_window).
@@ -99,13 +106,12 @@ def bench_deck(environment, held):
     # Direct Newton never converges from zero here, so go straight to gmin stepping
     lines.append(".option noopiter")
 
-    # With the held ladder, KLU takes a third off the operating points and a half off the knob
-    # sweeps. On the extracted core both solvers met singular pivots in the sweeps (rppd string
-    # nodes, the replica's base node) and fell back to stepping, or failed. A 1 Tohm shunt on
-    # every node ends that, and adds about 1 pA against the replica's 0.3 nA base current.
-    # The closed loop keeps Sparse: KLU failed its first point at -40 C.
+    # On the extracted core Sparse met singular pivots in the knob sweeps (rppd string nodes) and
+    # fell back to stepping. A 1 Tohm shunt on every node ends that, and adds about 1 pA against
+    # the replica's 0.3 nA base current. KLU is faster by a third, but at slow_cold and fast_hot
+    # it lost the flip within a sweep and then failed the sweep's first point.
     if held:
-        lines.append(".option klu rshunt=1e12")
+        lines.append(".option rshunt=1e12")
     return lines
 
 
@@ -139,6 +145,12 @@ def edge_temperature(cool, cool_flip, warm, warm_flip):
     return cool + (warm - cool) * cool_flip / (cool_flip - warm_flip)
 
 
+def deck_reltol(header_text):
+    """The reltol that the sign-off's header sets, or ngspice's default."""
+    found = RELTOL.findall(header_text)
+    return float(found[-1]) if found else 1e-3
+
+
 def projected_edge(cool, cool_margin, warm, warm_margin):
     """Temperature where the first stage's margin d1 - g reaches zero, on the line through two points."""
     if not warm > cool:
@@ -150,6 +162,29 @@ def projected_edge(cool, cool_margin, warm, warm_margin):
     return warm + warm_margin * (warm - cool) / (cool_margin - warm_margin)
 
 
+ABORTED_AT = re.compile(r"v\.xdut\.vknob = ([-+0-9.eE]+)")
+
+
+def aborted_flip(message, knobs, levels, threshold):
+    """Flip of a knob sweep that stopped where Newton could not follow the comparator's jump.
+
+    At some corners the sweep reaches the flip and no stepping converges there. The points before
+    it must all read cold, and the flip is then midway between the last of them and the point
+    that failed. A sweep that stopped anywhere else, or on its first point, is a failure.
+    """
+    match = ABORTED_AT.search(message)
+    if not match:
+        raise spice.SpiceError(message)
+    failed = float(match.group(1))
+    index = min(range(len(knobs)), key=lambda position: abs(knobs[position] - failed))
+    if abs(knobs[index] - failed) > 0.01 * (knobs[1] - knobs[0]) or index == 0:
+        raise spice.SpiceError(message)
+    done = levels[:index]
+    if len(done) != index or any(level > threshold for level in done):
+        raise spice.SpiceError(f"knob sweep stopped at {failed} V away from the flip: {message}")
+    return 0.5 * (knobs[index - 1] + knobs[index])
+
+
 class TripBench:
     def __init__(self, environment, held=True):
         self.vdd = float(environment["SIGNOFF_VDD"])
@@ -159,6 +194,7 @@ class TripBench:
         folder = Path(environment.get("SIGNOFF_DIR", "."))
         self.session = spice.Session(bench_deck(environment, held), folder / "ngspice.log")
         self.sweeps = 0
+        self.reltol = deck_reltol(Path(environment["SIGNOFF_HEADER"]).read_text())
         self.last_sweep = ([], [])
         self.projected = False
 
@@ -201,34 +237,42 @@ class TripBench:
         finally:
             self.temperature = bench_temperature
 
-    def flips(self, cool, warm, low=-KNOB_RANGE_V, high=KNOB_RANGE_V, step=KNOB_STEP_V):
-        """Flip voltage of the knob at two temperatures, in one nested sweep."""
-        steps = round((high - low) / step)
-        knobs = [low + index * step for index in range(steps + 1)]
-        self.run(f"dc v.xdut.vknob {low} {high} {step} temp {cool} {warm} {warm - cool}")
-        levels = self.session.vector("cmp_logic")
-        if len(levels) != 2 * len(knobs):
-            raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {2 * len(knobs)}")
+    def flip_at(self, temperature):
+        """Flip voltage of the knob at one temperature, from one sweep of the knob."""
+        steps = round(2 * KNOB_RANGE_V / KNOB_STEP_V)
+        knobs = [-KNOB_RANGE_V + index * KNOB_STEP_V for index in range(steps + 1)]
         threshold = 0.5 * self.vdd_logic
-        return (knob_flip(knobs, levels[:len(knobs)], threshold),
-                knob_flip(knobs, levels[len(knobs):], threshold))
-
-    def bracket(self):
-        """Midpoint of the 5 C step where the comparator turns hot, from a temperature sweep with the knob at zero."""
-        self.session.set_source("v.xdut.vknob", 0)
-        self.run(f"dc temp {SEARCH_LOW_C} {SEARCH_HIGH_C} {SEARCH_STEP_C}")
+        self.session.command(f"option temp={temperature} reltol={SWEEP_RELTOL}")
+        try:
+            self.run(f"dc v.xdut.vknob {-KNOB_RANGE_V} {KNOB_RANGE_V} {KNOB_STEP_V}")
+        except spice.SpiceError as error:
+            return aborted_flip(str(error), knobs, self.session.vector("cmp_logic"), threshold)
+        finally:
+            self.session.command(f"option reltol={self.reltol}")
         levels = self.session.vector("cmp_logic")
-        temperatures = [SEARCH_LOW_C + index * SEARCH_STEP_C for index in range(len(levels))]
-        first_stage = self.session.vector("xdut.xcomparator.d1")
-        mirror = self.session.vector("xdut.g")
-        self.last_sweep = (temperatures, [d1 - g for d1, g in zip(first_stage, mirror)])
-        hot = [level > 0.5 * self.vdd_logic for level in levels]
-        if hot[0]:
-            raise calibration.SearchError(f"already hot at {SEARCH_LOW_C}")
-        for index in range(1, len(hot)):
-            if hot[index]:
-                return 0.5 * (temperatures[index - 1] + temperatures[index])
-        raise calibration.SearchError(f"still cold at {SEARCH_HIGH_C}")
+        if len(levels) != len(knobs):
+            raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {len(knobs)}")
+        return knob_flip(knobs, levels, threshold)
+
+    def flips(self, cool, warm):
+        """Flip voltage of the knob at two temperatures."""
+        return self.flip_at(cool), self.flip_at(warm)
+
+    def flips_retried(self, cool, warm):
+        """flips, retried a quarter kelvin away and with a smaller gmin when a sweep fails to converge.
+
+        Which point fails depends on the stepping path, as for single operating points.
+        """
+        failure = None
+        for shift, gmin in FLIP_RETRIES:
+            self.session.command(f"option gmin={gmin}")
+            try:
+                return (cool + shift, warm + shift) + self.flips(cool + shift, warm + shift)
+            except spice.SpiceError as error:
+                failure = error
+            finally:
+                self.session.command(f"option gmin={spice.GMIN_DEFAULT}")
+        raise failure
 
     def beyond_window(self):
         """Flip temperature past the search window, projected from the first stage's output.
@@ -250,13 +294,7 @@ class TripBench:
         self.set_ladder(ladder_closed)
         for attempt in range(3):
             cool, warm = guess - 0.5 * EDGE_SPAN_C, guess + 0.5 * EDGE_SPAN_C
-            try:
-                cool_flip, warm_flip = self.flips(cool, warm)
-            except spice.SpiceError:
-                # The sweep's first point failed to converge. Which point fails depends on the
-                # stepping path, so one retry a quarter kelvin away.
-                cool, warm = cool + RETRY_SHIFT_C, warm + RETRY_SHIFT_C
-                cool_flip, warm_flip = self.flips(cool, warm)
+            cool, warm, cool_flip, warm_flip = self.flips_retried(cool, warm)
             if all(abs(flip) < KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
                 found = edge_temperature(cool, cool_flip, warm, warm_flip)
                 if abs(found - guess) <= EDGE_SPAN_C:

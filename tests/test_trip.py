@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import code_source, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
+from trip import aborted_flip, code_source, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -96,6 +96,34 @@ class ProjectedEdgeTest(unittest.TestCase):
     def test_points_out_of_order_fail(self):
         with self.assertRaises(ValueError):
             projected_edge(175.0, 0.045, 170.0, 0.090)
+
+
+class AbortedFlipTest(unittest.TestCase):
+    KNOBS = [-0.002, -0.001, 0.0, 0.001, 0.002]
+    MESSAGE = "stderr doAnalyses: DC:  Timestep too small;  v.xdut.vknob = {}:  trouble with q1"
+
+    def test_flip_before_the_failed_point(self):
+        flip = aborted_flip(self.MESSAGE.format("0.001"), self.KNOBS, [0.0, 0.0, 0.0], 0.6)
+        self.assertAlmostEqual(flip, 0.0005, places=9)
+
+    def test_hot_point_before_the_failure_fails(self):
+        with self.assertRaises(spice.SpiceError):
+            aborted_flip(self.MESSAGE.format("0.001"), self.KNOBS, [0.0, 1.2, 1.2], 0.6)
+
+    def test_first_point_missing_data_or_no_point_fails(self):
+        with self.assertRaises(spice.SpiceError):
+            aborted_flip(self.MESSAGE.format("-0.002"), self.KNOBS, [], 0.6)
+        with self.assertRaises(spice.SpiceError):
+            aborted_flip(self.MESSAGE.format("0.001"), self.KNOBS, [0.0], 0.6)
+        with self.assertRaises(spice.SpiceError):
+            aborted_flip("stderr Error: no convergence", self.KNOBS, [0.0, 0.0, 0.0], 0.6)
+
+
+class DeckReltolTest(unittest.TestCase):
+    def test_reads_the_header(self):
+        self.assertEqual(deck_reltol(".option seed=1 method=gear reltol=1e-4\n"), 1e-4)
+        self.assertEqual(deck_reltol(".option reltol=2e-3\n.option RELTOL = 5e-5\n"), 5e-5)
+        self.assertEqual(deck_reltol("* no options\n"), 1e-3)
 
 
 class CodeSourceTest(unittest.TestCase):
