@@ -29,6 +29,7 @@ EDGE_SPAN_C = 2.0
 # the sign-off's reltol of 1e-4, and the fallback stepping failed there. The sweeps run at the
 # default 1e-3, which moves no flip by a step of the knob.
 SWEEP_RELTOL = 1e-3
+GLITCH_STEPS = 4
 RELTOL = re.compile(r"\breltol\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
 FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14))
@@ -119,8 +120,7 @@ def knob_flip(knobs, levels, threshold):
     """Knob voltage where the comparator turns hot, midway across the step where it does.
 
     The comparator reads hot above the flip, and turns within one step, so the midpoint is the
-    unbiased guess. Returns -inf when hot everywhere, +inf when cold everywhere. A second change
-    of state is an error.
+    unbiased guess. Returns -inf when hot everywhere, +inf when cold everywhere.
     """
     if not knobs or len(knobs) != len(levels):
         raise ValueError("knob sweep missing or of unequal length")
@@ -130,10 +130,16 @@ def knob_flip(knobs, levels, threshold):
     changes = [index for index in range(1, len(hot)) if hot[index] != hot[index - 1]]
     if not changes:
         return float("-inf") if hot[0] else float("inf")
-    if len(changes) > 1 or hot[0]:
-        raise ValueError(f"comparator changes state {len(changes)} times, first to {'cold' if hot[0] else 'hot'}")
-    index = changes[0]
-    return 0.5 * (knobs[index - 1] + knobs[index])
+    if hot[0] or not hot[-1]:
+        raise ValueError(f"comparator changes state {len(changes)} times, from {'hot' if hot[0] else 'cold'} to {'hot' if hot[-1] else 'cold'}")
+
+    # Where Newton cannot follow the jump, the fallback's transient operating point can settle on
+    # either side, which leaves a glitch of a step or two at the flip. Changes that close together
+    # give their middle, and any wider pattern fails.
+    first, last = changes[0], changes[-1]
+    if last - first > GLITCH_STEPS:
+        raise ValueError(f"comparator changes state {len(changes)} times over {last - first} steps")
+    return 0.5 * (knobs[first - 1] + knobs[last])
 
 
 def edge_temperature(cool, cool_flip, warm, warm_flip):

@@ -50,11 +50,18 @@ class KnobFlipTest(unittest.TestCase):
         self.assertEqual(knob_flip(self.KNOBS, [0.0] * 5, 0.6), float("inf"))
         self.assertEqual(knob_flip(self.KNOBS, [1.2] * 5, 0.6), float("-inf"))
 
-    def test_falling_or_twice_fails(self):
+    def test_glitch_at_the_flip_gives_its_middle(self):
+        self.assertAlmostEqual(knob_flip(self.KNOBS, [0.0, 1.2, 0.0, 1.2, 1.2], 0.6), -0.0005, places=9)
+        self.assertAlmostEqual(knob_flip(self.KNOBS, [0.0, 0.0, 1.2, 0.0, 1.2], 0.6), 0.0005, places=9)
+
+    def test_falling_or_wide_pattern_fails(self):
         with self.assertRaises(ValueError):
             knob_flip(self.KNOBS, [1.2, 1.2, 0.0, 0.0, 0.0], 0.6)
         with self.assertRaises(ValueError):
-            knob_flip(self.KNOBS, [0.0, 1.2, 0.0, 1.2, 1.2], 0.6)
+            knob_flip(self.KNOBS, [0.0, 1.2, 1.2, 1.2, 0.0], 0.6)
+        wide = [-0.003 + 0.001 * index for index in range(8)]
+        with self.assertRaises(ValueError):
+            knob_flip(wide, [0.0, 1.2, 0.0, 0.0, 0.0, 0.0, 0.0, 1.2], 0.6)
 
     def test_garbled_sweep_fails(self):
         with self.assertRaises(ValueError):
