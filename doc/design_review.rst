@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading, before any design work, against the specification and the kit's model cards. Each finding below gives the failing case, its severity, the fix that went into the design and the test or run that covers it. Runs marked *corners work* belong to the closing of corners and mismatch and have not been run yet.
+The plan was reviewed by reading, before any design work, against the specification and the kit's model cards. Each finding below gives the failing case, its severity, the fix that went into the design and the test or run that covers it. Where a run was not made, the entry says so.
 
 Findings on the plan
 --------------------
@@ -19,17 +19,17 @@ Findings on the plan
      - The ladder switch had its gate on cmp, so it conducted when hot. From 120 C the loop becomes negative feedback and OTP hovers, asserting 20 C early with no hysteresis. A bench that forces the switch does not see it.
      - high
      - The switch gate is cmp_b, the comparator's complement output.
-     - transfer bench (row function_typical). Closed-loop sweeps at slow_cold and fast_hot: corners work.
+     - transfer bench (row function_typical). Closed-loop sweeps at every corner (row transfer_corners).
    * - R2
      - The mirror's threshold mismatch gives a ratio error that scales as gm/I, so a code found at 27 C leaves 38 to 65 % of the 140 C offset, and at -40 C up to 140 %.
      - high
      - The trim fingers swap with the mirror, so the half difference of the two searches excludes the mirror offset and cancels the pair and resistor offsets. MA, MB and the fingers are degenerated with rhigh.
-     - trip bench with 30 seeds at typical (row trip_sigma). Calibration at -40 and 160 C and the case with 2 mV delvto on MB: corners work.
+     - trip bench with 30 seeds at typical (row trip_sigma). Calibration at -40 and 160 C is make cal_temperature, not run yet (see C9). The case with 2 mV delvto on MB was not run.
    * - R3
      - The mismatch budget did not add up. A mirror-only calibration would need about 8,200 npn13G2 for 2 C.
      - high
      - The comparator pair and resistors are calibrated out. Core pair 9/sqrt(n4) C with n4 = 48, ratio resistors of 8000 um2, a degenerated ladder leg in the mirror array, an LSB of 0.3 %.
-     - 30-sample trip run at typical (row trip_sigma). Mismatch on one group at a time: corners work.
+     - 30-sample trip run at typical (row trip_sigma). Mismatch on one group at a time: make sigma_split (doc/sigma_split.rst).
    * - R4
      - With the kit's npn13G2 near 70 nA a unit, Vtr is near 1.04 V and not 1.18 V, so the planned ratios trip near 85 C. Vtr also falls by VT ln16 when the arrays grow.
      - high
@@ -39,12 +39,12 @@ Findings on the plan
      - With n4 = 3 n1 at equal currents, tap sat VT ln3 below Vtr, both searches ended at code 0, and done rose with nothing corrected.
      - high
      - Q4 and Q1 carry the same current per unit. A search that ends at 0 or 31 gives code 16 and cal_fault.
-     - logic bench cases with the offset beyond range in one and in both searches (row logic_bench). Mismatch run printing s, w and the rail codes: corners work.
+     - logic bench cases with the offset beyond range in one and in both searches (row logic_bench). The 30-seed trip run prints s and w. Over seeds 1 to 30 they reach 2 and 29 (seeds 18 and 6), and no seed raised cal_fault.
    * - R6
      - Collector-to-substrate leakage of the 7n extra junctions of each large device acts as a mirror error that no calibration sees.
      - high
      - Every collector node carries the same junction count, and node A carries a dummy set for the core mirror's leakage.
-     - trip bench at typical. Trip at fast_hot with and without the dummies: corners work.
+     - trip bench at typical. Trip at fast_hot with the dummies, 140.29 C at 3.3 V on the extracted core. The run without them was not made.
    * - R7
      - The threshold moves 18.6 VT per unit of mirror ratio, so the planned 1.6 % LSB was 4.2 K of trip.
      - high
@@ -59,12 +59,12 @@ Findings on the plan
      - DC-point time grows about as the square of the npn count, so the full arrays would overrun the run limit.
      - high
      - Time per point measured before sizing, about 50 points per trip run, a coarse transfer sweep, faults aimed at short benches.
-     - CPU time of the trip and transfer runs at the chosen size: corners work.
+     - CPU time of the trip and transfer runs at the chosen size: see C3.
    * - R10
      - The comparator bases draw current from A in operation but sit on tap during calibration, which spreads trip by 3.2 C across the HBT corners.
      - medium
      - A base-current return into A from a copy of the current that the core loop delivers to tap.
-     - trip bench at slow_cold and fast_hot with and without the return: corners work.
+     - trip bench at every corner with the return. The runs without it were not made.
    * - R11
      - At 27 C the comparator pair carries about 0.46 uA, not 0.1 uA.
      - medium
@@ -117,22 +117,22 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Trip moves with the absolute resistor and HBT corners, and the sign-off corners pair them so that they cancel. On the first cut res bcs with hbt wcs moved trip by +9.3 C.
      - high
      - The bias legs, the trim reference and the base-current replica now take ratios of I from matched legs with rppd degeneration, so their share of I holds at every resistor corner. What no power-up calibration sees is the kit's Is spread, which moves VBE4 at a given current.
-     - Crossing runs at res wcs with hbt bcs and res bcs with hbt wcs, both supply ends, -40 C and 160 C, recorded in doc/corners.rst with the analysis. TODO_C1
+     - Crossing runs at res wcs with hbt bcs and res bcs with hbt wcs, both supply ends, -40 C and 160 C, recorded in doc/corners.rst with the analysis. At 3.0 V with power-up at 160 C the closed loop trips at 149.5 C (res bcs, hbt wcs) and 133.5 C (res wcs, hbt bcs), transfer bench on the schematic. The first-order account gives 15.2 C of the 16.0 C between them, 7.8 C from Is and 7.5 C from the sheet resistance. Either alone keeps the trip within 132 to 148 C. The 149.5 C case is listed there, not mended.
    * - C2
      - Trip sigma after calibration was 4.94 C at n4 = n1 = 8.
      - high
      - We split the spread first (doc/sigma_split.rst, make sigma_split). The PTAT mirror legs are 40/20 um PMOS units in the core with 256 kohm of rppd each, MA and MB carry rppd strings, n4 = 48 and n1 = 16. The core pair remains the largest group.
-     - Row trip_sigma, 30 seeds at typical on the extracted core, and a second draw with --seed. TODO_C2
+     - Row trip_sigma, 30 seeds at typical on the extracted core: 1.13 C, 9.3 C before calibration (signoff sim trip --samples 30, seed 6 run again after the uncalibrated edge was allowed past the search window). A second draw (--seed 2) was stopped after six seeds, which give 0.75 C. The split gives 0.86 C for everything outside the comparator, the core pair 0.80 C of it.
    * - C3
      - A trip run was 52 fresh operating points, and at n4 = 48 a run would take near an hour.
      - high
      - Trip and release come from a knob in series with the comparator's A input, swept at two temperatures around each edge in one nested dc sweep. Calibration decisions stay fresh operating points, because every code change flips a level shifter's latch. The held bench uses KLU.
-     - One trip run at typical, 3.3 V: 14.4 minutes by bisection, 3.2 minutes by the knob on the schematic, TODO_C3 on the extracted core. One fresh operating point takes about 7 s with KLU and 1,300 Newton iterations. CI time in the README.
+     - One trip run at typical, 3.3 V: 14.4 minutes by bisection and 3.2 minutes by the knob on the schematic, on a loaded machine. On the extracted core one fresh operating point takes about 8 s (1,300 Newton iterations of 13,800 equations) and a trip run about 4 to 5 minutes of CPU. CI time in the README.
    * - C4
      - Above about 205 C the core collapsed from collector leakage and OTP fell back low. At n4 = 48 the collapse was expected near 175 to 180 C.
      - high
      - Rb is gone, and Rv carries the I/4 of a PMOS bias leg, which no collector leakage reaches. The fold-back temperature is printed at every corner.
-     - Rows transfer_corners (closed-loop sweep from -40 to 175 C and back, every corner) and foldback (stretch, at least 175 C). Fold-back at 192.5 C at typical on the schematic (transfer bench). TODO_C4
+     - Rows transfer_corners (closed-loop sweep from -40 to 175 C and back, every corner) and foldback (stretch, at least 175 C). Fold-back at 192.5 C at typical on the schematic (transfer bench), the corners in the README.
    * - C5
      - The tap follower could cut off near 3 sigma of the sink's mismatch.
      - medium
@@ -152,17 +152,17 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Supply current rose to 13.1 uA at ff, 3.6 V, 160 C.
      - medium
      - Trim reference and comparator bias at I/4, the cascode gate diode at I/8 and the ladder at I/2.
-     - Row supply_current_corners (stretch, every corner). TODO_C8
+     - Row supply_current_corners (stretch, every corner). After calibration the whole circuit draws 3.75 uA at typical, 1.87 uA at slow_cold and 13.74 uA at fast_hot (startup bench, extracted core), so fast_hot misses the stretch row. The hot current is the PTAT current itself, and cutting it means a larger R3 at the same ratios.
    * - C9
      - A trim found at any power-up temperature was claimed to hold at 140 C, tested without mismatch only.
      - medium
      - None so far.
-     - make cal_temperature: seeds 1 to 10 calibrated at -40 C and at 160 C against 27 C. TODO_C9
+     - make cal_temperature: seeds 1 to 10 calibrated at -40 C and at 160 C against 27 C, two stretch rows in benches/design.toml. Not run yet: a run is about 55 minutes of CPU.
    * - O1
      - Each search ends on the code below its balance, so the applied code sat half a step low on average.
      - medium
      - A quarter-unit finger into the mirror diode while cal is high moves the straight balance up and the swapped one down by a quarter step, so 16 + (s - w)/2 centres on the pair's offset.
-     - Row trip_sigma and the mean trip of its 30 seeds. TODO_O1
+     - Row trip_sigma and the mean trip of its 30 seeds: 140.68 C against 140.38 C without mismatch, 0.30 C apart with a standard error of 0.21 C. Before the fix the bias was about 0.9 C at n1 = 8.
    * - O2
      - Trip sigma 4.9 C at the first-cut arrays.
      - high

@@ -94,3 +94,15 @@ Final arrays, corners and the drawn core
    * - The settle bench stopped before its transients at five crossing corners.
      - Its balance search took nine fresh operating points a code, each a few microvolts from the balance, where gmin stepping fails now and then.
      - Two sweeps a code, each starting at least 8 mV from the balance and continuing through it, with KLU and a 1 Tohm shunt on every node. A fine sweep that started 1 mV from the balance still failed.
+   * - One seed of 30 stopped the trip bench with the comparator still cold at 175 C before calibration.
+     - Its comparator offset is 13 codes, so at code 16 it trips near 181 C, past the search window, where the core begins to fold back. Fresh operating points at 174 and 176 C failed for it.
+     - An uncalibrated edge past the window is projected from the first stage's output at the window's last two points, and the bench prints that it did so. The calibrated trip of that seed is 142.4 C.
+   * - With KLU, knob sweeps at slow_cold and fast_hot failed at the comparator's flip and then at their first point, with singular pivots at the replica's base node.
+     - Not traced further. Sparse with the 1 Tohm shunt does not meet these pivots.
+     - The held trip bench uses Sparse with the shunt, a third slower than KLU.
+   * - At slow_cold and fast_hot Newton could not follow the comparator's jump within a knob sweep, and every fallback failed there.
+     - At the sign-off's reltol of 1e-4 the jump through the high-gain stages never met the tolerance within the sweep's iteration limit, and the fallback is a fresh operating point at the balance, the worst place for one.
+     - The knob sweeps run at reltol 1e-3, ngspice's default, which moves no flip by a step of the knob. The sign-off's 1e-4 holds everywhere else.
+   * - At slow_cold, 3.0 V, one knob sweep read cold, hot and cold again around the flip.
+     - One point at the flip came from the fallback's transient operating point, which finished on the other side from its neighbours. We did not check which of them was wrong.
+     - Changes of state within four steps of each other give the middle of their span, and any wider pattern still fails the run.

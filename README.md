@@ -134,4 +134,14 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 
 ## Status
 
-This is the first cut at the typical corner with n4 = n1 = 8 units. The drawn core, the real-number model, the controller's place and route flow and the planted faults are not built yet. Each of them, and every row that is not met, stands in signoff/pending with its best figure.
+The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. Trip sigma after calibration is 1.13 C over seeds 1 to 30 on the extracted core. The real-number model, the controller's place and route flow, and the two planted faults that need them (a circuit fault that moves a model figure, and a logic fault) are not built yet. They and their rows stand in signoff/pending.
+
+Known gaps, each with its record:
+
+| Gap | Where it is recorded |
+|---|---|
+| Trip 149.5 C at resistors bcs with HBTs wcs, 3.0 V, power-up at 160 C, over the 148 C limit. The kit's Is and sheet resistance spreads, which no calibration sees | doc/corners.rst, case C1 in doc/design_review.rst |
+| Supply current 13.7 uA at fast_hot after calibration, over our 10 uA stretch row | doc/design_review.rst, case C8 |
+| Calibration at -40 C and 160 C against 27 C (make cal_temperature) not run yet | doc/design_review.rst, case C9 |
+| A second draw of 30 seeds stopped after six seeds (0.75 C) | doc/design_review.rst, case C2 |
+| The buffer's first 1.2 V inverter draws 24.5 uA with cmp held mid-rail | doc/failures.rst |
