@@ -265,16 +265,18 @@ class TripBench:
         return self.flip_at(cool), self.flip_at(warm)
 
     def flips_retried(self, cool, warm):
-        """flips, retried a quarter kelvin away and with a smaller gmin when a sweep fails to converge.
+        """flips, retried a quarter kelvin away and with a smaller gmin when a sweep fails.
 
-        Which point fails depends on the stepping path, as for single operating points.
+        Which point fails depends on the stepping path, as for single operating points. A sweep
+        can also come back from a failed point in another state and read cold again after its
+        flip, which the retry's other path avoids.
         """
         failure = None
         for shift, gmin in FLIP_RETRIES:
             self.session.command(f"option gmin={gmin}")
             try:
                 return (cool + shift, warm + shift) + self.flips(cool + shift, warm + shift)
-            except spice.SpiceError as error:
+            except (spice.SpiceError, ValueError) as error:
                 failure = error
             finally:
                 self.session.command(f"option gmin={spice.GMIN_DEFAULT}")
