@@ -32,7 +32,7 @@ SWEEP_RELTOL = 1e-3
 GLITCH_STEPS = 4
 RELTOL = re.compile(r"\breltol\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
-FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14))
+FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14), (0.5, spice.GMIN_DEFAULT), (-0.5, 1e-13))
 
 # Before calibration a seed can trip beyond the window, where the core folds back. That edge is
 # projected from the first stage's output at the window's hot end (TripBench.beyond_window).
