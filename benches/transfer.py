@@ -10,11 +10,11 @@ import calibration  # noqa: E402
 import spice  # noqa: E402
 from trip import TripBench  # noqa: E402
 
-# Each sweep is segments of dc temp: 1 C steps across the edges and 5 C elsewhere. A segment
+# Each sweep is segments of dc temp: 2 C steps across the edges and 5 C elsewhere. A segment
 # starts with a fresh operating point, so every segment starts where the loop has one state only,
 # below 100 C or above 150 C.
-UP_SEGMENTS = ((-40.0, 100.0, 5.0), (100.0, 150.0, 1.0), (150.0, 175.0, 5.0))
-DOWN_SEGMENTS = ((175.0, 150.0, -5.0), (150.0, 100.0, -1.0), (100.0, -40.0, -5.0))
+UP_SEGMENTS = ((-40.0, 100.0, 5.0), (100.0, 150.0, 2.0), (150.0, 175.0, 5.0))
+DOWN_SEGMENTS = ((175.0, 150.0, -5.0), (150.0, 100.0, -2.0), (100.0, -40.0, -5.0))
 
 # Above the window the core collapses from collector leakage and OTP falls back. We look for that
 # fold-back up to 260 C, where it has always happened, and print where it starts.

@@ -107,12 +107,11 @@ def bench_deck(environment, held):
     # Direct Newton never converges from zero here, so go straight to gmin stepping
     lines.append(".option noopiter")
 
-    # On the extracted core Sparse met singular pivots in the knob sweeps (rppd string nodes) and
-    # fell back to stepping. A 1 Tohm shunt on every node ends that, and adds about 1 pA against
-    # the replica's 0.3 nA base current. KLU is faster by a third, but at slow_cold and fast_hot
-    # it lost the flip within a sweep and then failed the sweep's first point.
-    if held:
-        lines.append(".option rshunt=1e12")
+    # On the extracted core Sparse met singular pivots in the sweeps (rppd string nodes) and fell
+    # back to stepping at many points. A 1 Tohm shunt on every node ends that, and adds about 1 pA
+    # against the replica's 0.3 nA base current. KLU is faster by a third, but at slow_cold and
+    # fast_hot it lost the flip within a sweep and then failed the sweep's first point.
+    lines.append(".option rshunt=1e12")
     return lines
 
 
