@@ -106,3 +106,9 @@ Final arrays, corners and the drawn core
    * - At slow_cold, 3.0 V, one knob sweep read cold, hot and cold again around the flip.
      - One point at the flip came from the fallback's transient operating point, which finished on the other side from its neighbours. We did not check which of them was wrong.
      - Changes of state within four steps of each other give the middle of their span, and any wider pattern still fails the run.
+   * - The transfer bench ran out of its 30 minutes on the extracted core, in the middle of its falling sweep.
+     - Sparse met singular pivots at rppd string nodes in the closed loop's sweeps too, and fell back to gmin stepping at many points.
+     - The closed loop takes the 1 Tohm shunt as well, the steps across the edges are 2 C, and the bench may take an hour.
+   * - At slow_cold, 3.0 V, a knob sweep read cold again after its flip, to its end.
+     - A point that failed came back from the fallback in another state, and the sweep went on from there.
+     - A failed or inconsistent knob sweep is run again a quarter or half kelvin away with another gmin, up to five paths.
