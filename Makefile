@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step transfer signoff clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step transfer sigma_split signoff clean
 
 all: main
 
@@ -47,6 +47,10 @@ transfer:
 # Held comparator benches and crossing corners live in a configuration of their own, outside the sign-off
 vtr trim_step:
 	$(SIGNOFF) sim benches/design.toml $@ --corner typical
+
+# Trip sigma with mismatch on one group of devices at a time, 30 seeds at typical on two cores
+sigma_split: netlists
+	$(PYTHON) benches/sigma_split.py
 
 signoff: rtl netlists
 	$(SIGNOFF) run $(CONFIG)

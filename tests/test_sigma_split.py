@@ -1,0 +1,167 @@
+"""The sigma split: groups, signoff's per-sample figures, sigma, mean shift and root-sum-square."""
+
+import shutil
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sigma_split  # noqa: E402
+import trip_point  # noqa: E402
+
+TRIP = ("trip", "trip_c", "trip_sigma")
+
+
+def case_instances():
+    subcircuits = trip_point.kit_subcircuits(CASES / "split_kit")
+    found = trip_point.kit_instances((CASES / "split_cells.spice").read_text(), subcircuits)
+    return {(cell, name): model for cell, name, model, _, _ in found}
+
+
+class ResolveTest(unittest.TestCase):
+    def test_groups_and_rest(self):
+        table = {"pairs": {"pair": ["xq_*"]}, "resistors": {"pair": ["xr_*"], "inner": ["xr"]}}
+        groups = sigma_split.resolve(table, case_instances())
+        self.assertEqual(groups["pairs"], {("pair", "xq_0"), ("pair", "xq_1")})
+        self.assertEqual(groups["resistors"], {("pair", "xr_0"), ("inner", "xr")})
+        self.assertEqual(groups["rest"], {("inner", "xm")})
+
+    def test_pattern_matching_nothing_fails(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.resolve({"pairs": {"pair": ["xq_*", "xz_*"]}}, case_instances())
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.resolve({"pairs": {"nocell": ["xq_*"]}}, case_instances())
+
+    def test_shared_instance_fails_in_either_order(self):
+        for table in ({"a": {"pair": ["xq_*"]}, "b": {"pair": ["xq_0"]}},
+                      {"b": {"pair": ["xq_0"]}, "a": {"pair": ["xq_*"]}}):
+            with self.assertRaises(sigma_split.SplitError):
+                sigma_split.resolve(table, case_instances())
+
+    def test_empty_rest_fails(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.resolve({"all": {"pair": ["x*"], "inner": ["x*"]}}, case_instances())
+
+    def test_every_rhigh_in_a_resistor_part(self):
+        instances = case_instances()
+        table = {"resistors_ratio": {"pair": ["xr_*"]}, "resistors_other": {"inner": ["xr"]}}
+        groups = sigma_split.resolve(table, instances)
+        self.assertEqual(sigma_split.resistor_union(groups, instances), {("pair", "xr_0"), ("inner", "xr")})
+        table = {"resistors_ratio": {"pair": ["xr_*"]}, "resistors_other": {"inner": ["xm"]}}
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.resistor_union(sigma_split.resolve(table, instances), instances)
+
+    def test_project_table_fits_the_circuits(self):
+        cells = tomllib.loads((ROOT / sigma_split.CONFIG).read_text())["library"]["cells"]
+        subcircuits = trip_point.kit_subcircuits(trip_point.kit_models_folder({}))
+        instances = sigma_split.kit_instances(ROOT, cells, subcircuits)
+        groups = sigma_split.resolve(sigma_split.GROUPS, instances)
+        self.assertEqual(len(sigma_split.resistor_union(groups, instances)),
+                         sum(1 for model in instances.values() if model == "rhigh"))
+        self.assertEqual(len(groups["comparator_mirror"]), 2)
+        self.assertEqual(len(groups["core_pair"]), len(groups["comparator_pair"]))
+
+
+class StatisticsTest(unittest.TestCase):
+    def test_sigma_and_shift(self):
+        for values in ([141.0, 138.0, 140.5], [140.5, 138.0, 141.0]):
+            sigma, shift = sigma_split.spread(values, 139.5)
+            self.assertAlmostEqual(sigma, 1.6072751268, places=9)
+            self.assertAlmostEqual(shift, 0.3333333333, places=9)
+
+    def test_one_value_fails(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.spread([141.0], 139.5)
+
+    def test_root_sum_square(self):
+        self.assertAlmostEqual(sigma_split.root_sum_square([3.0, 4.0]), 5.0)
+        self.assertAlmostEqual(sigma_split.root_sum_square([4.0, 3.0, 12.0]), 13.0)
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.root_sum_square([])
+
+    def test_difference_seed_by_seed(self):
+        calibrated = {"seeds": [1, 2, 3], "shifts": [2.0, -1.0, 0.5]}
+        one_point = {"seeds": [1, 2, 3], "shifts": [1.0, -3.0, 0.5]}
+        result = sigma_split.difference(calibrated, one_point)
+        self.assertEqual(result["shifts"], [1.0, 2.0, 0.0])
+        self.assertAlmostEqual(result["shift"], 1.0)
+        self.assertAlmostEqual(result["sigma"], 1.0)
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.difference(calibrated, dict(one_point, seeds=[1, 2, 4]))
+
+
+class SignoffOutputTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        shutil.copytree(CASES / "split_run", self.folder / "run")
+        self.copy = self.folder / "run"
+        self.spec = self.copy / "out" / "spec"
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_known_run(self):
+        result = sigma_split.measured(self.copy, "out", *TRIP, 3)
+        self.assertAlmostEqual(result["sigma"], 1.6072751268, places=9)
+        self.assertAlmostEqual(result["shift"], 0.3333333333, places=9)
+        self.assertEqual(result["seeds"], [1, 2, 3])
+        self.assertEqual(result["shifts"], [1.5, -1.5, 1.0])
+
+    def test_given_nominal(self):
+        result = sigma_split.measured(self.copy, "out", *TRIP, 3, nominal=140.0)
+        self.assertAlmostEqual(result["shift"], -0.1666666667, places=9)
+
+    def test_missing_sample_fails(self):
+        shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3_sample_2")
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 3)
+
+    def test_more_samples_than_asked_fail(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 2)
+
+    def test_garbled_figure_fails(self):
+        (self.spec / "trip" / "typical_vdd_3.3_sample_3" / "command.log").write_text("trip_c = 140.5.1\n")
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 3)
+
+    def test_missing_nominal_fails(self):
+        shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3")
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 3)
+
+    def test_sigma_against_signoff(self):
+        values = self.spec / "values.csv"
+        values.write_text(values.read_text().replace("1.6072751268321592", "3.2145502536643184"))
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 3)
+
+    def test_missing_seed_fails(self):
+        (self.spec / "trip" / "typical_vdd_3.3_sample_1" / "header.spice").write_text("* typical sample 1\n")
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.measured(self.copy, "out", *TRIP, 3)
+
+
+class ValuesTest(unittest.TestCase):
+    def test_row_value(self):
+        text = (CASES / "split_run" / "out" / "spec" / "values.csv").read_text()
+        self.assertEqual(sigma_split.row_value(text, "trip_sigma"), 1.6072751268321592)
+        self.assertEqual(sigma_split.row_value(text, "trip"), 139.5)
+
+    def test_missing_row_fails(self):
+        text = (CASES / "split_run" / "out" / "spec" / "values.csv").read_text()
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.row_value(text, "trip_sigma_point")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.row_value((CASES / "split_values_garbled.csv").read_text(), "trip_sigma")
+
+
+if __name__ == "__main__":
+    unittest.main()
