@@ -1,27 +1,37 @@
-"""One-point trip bench: V(A) - V(tap) at 140 C in the trip state, as a trip error against the nominal circuit.
+"""One-point trip bench: V(A) - V(tap) in the trip state at 140 C and 145 C, as a trip temperature.
 
-The nominal circuit is the same netlist with mm_ok = 0 on every kit instance, run in the same bench.
+With --calibrated it first calibrates at the corner temperature, and gives the temperature where the
+comparator's first stage falls through its balance as well. It also gives the tap follower's current
+as a share of the core current I at 140 C.
 """
 
 import argparse
+import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import calibration  # noqa: E402
 import spice  # noqa: E402
 import trip  # noqa: E402
 
 POINT_C = 140.0
-SLOPE_LOW_C = 135.0
-SLOPE_HIGH_C = 145.0
+SLOPE_C = 145.0
 CODE = 16
 NODE_A = "xdut.a"
 NODE_TAP = "xdut.tap"
-FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+NODE_OUTPUT = "xdut.xcomparator.d1"
+NODE_DIODE = "xdut.g"
+NODE_DECISION = "cmp_logic"
+SWEEP_SCALE = "temp-sweep"
+
+# Drain currents of the tap follower and of the core's four collector units, two on each collector
+FOLLOWER = "@n.xdut.xptat.xmf.nsg13_hv_nmos[ids]"
+CORE_LEGS = tuple(f"@n.xdut.xcore.{leg}.nsg13_hv_pmos[ids]" for leg in ("xm1a", "xm1b", "xm2a", "xm2b"))
+FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.IGNORECASE)
 PARAMETER = re.compile(r"^[a-z_][a-z0-9_]*=\S+$", re.IGNORECASE)
 
 
@@ -124,33 +134,33 @@ def quiet(text, subcircuits, silenced):
     return "\n".join(lines) + "\n"
 
 
-def slope_of(low_mv, high_mv, low_c=SLOPE_LOW_C, high_c=SLOPE_HIGH_C):
-    """Slope of V(A) - V(tap) in mV/K between two temperatures."""
-    if not high_c > low_c:
-        raise ValueError(f"slope between {low_c} and {high_c} C")
-    return (high_mv - low_mv) / (high_c - low_c)
+def zero_crossing(first, second, falling=False):
+    """Temperature where the line through two (temperature, value) points crosses zero, and its slope per K.
+
+    The line must rise through zero, or fall through it when falling is set.
+    """
+    (first_c, first_value), (second_c, second_value) = first, second
+    if not second_c > first_c:
+        raise ValueError(f"points at {first_c} and {second_c} C are not in rising order")
+    slope = (second_value - first_value) / (second_c - first_c)
+    if not (slope < 0 if falling else slope > 0) or not math.isfinite(slope):
+        direction = "falling" if falling else "rising"
+        raise ValueError(f"slope {slope} per K where a {direction} line is expected")
+    return first_c - first_value / slope, slope
 
 
-def trip_error_c(offset_mv, nominal_mv, slope_mv_per_k):
-    """Trip shift from the nominal: a higher V(A) - V(tap) at 140 C trips cooler."""
-    if not slope_mv_per_k > 0:
-        raise ValueError(f"slope of V(A) - V(tap) is {slope_mv_per_k} mV/K, not positive")
-    return -(offset_mv - nominal_mv) / slope_mv_per_k
+def follower_share_pct(follower, legs):
+    """Follower drain current in percent of the core current I, the mean of the two collector currents.
 
-
-def held_in_trip_state(environment, netlist, folder):
-    """The trip bench's circuit with the ladder held closed, cal and hold low, code 16."""
-    folder.mkdir(parents=True, exist_ok=True)
-    bench = trip.TripBench(dict(environment, SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder)))
-    bench.set_controls(CODE, swap=False, cal=False, hold=False)
-    bench.set_ladder(True)
-    return bench
-
-
-def offset_mv(bench, temperature):
-    bench.session.operating_point(temperature)
-    bench.points += 1
-    return 1e3 * (bench.session.voltage(NODE_A) - bench.session.voltage(NODE_TAP))
+    Each collector carries two of the four matched units, so I is half their sum.
+    """
+    if len(legs) != len(CORE_LEGS):
+        raise ValueError(f"{len(legs)} collector unit currents, not {len(CORE_LEGS)}")
+    if not math.isfinite(follower):
+        raise ValueError(f"follower current is {follower}")
+    if not all(math.isfinite(current) and current > 0 for current in legs):
+        raise ValueError(f"collector unit currents {legs} are not all positive")
+    return 100 * follower / (sum(legs) / 2)
 
 
 def figures(text):
@@ -167,64 +177,105 @@ def figures(text):
     return found
 
 
-def nominal_figures(environment, netlist, folder):
-    """V(A) - V(tap) at 140 C and its slope, on the nominal netlist in a process of its own.
+class PointBench:
+    """The trip bench's held circuit, read at its first stage's balance d1 = g."""
 
-    A second circuit in one libngspice fails to find the kit's resistor models, so it gets its own.
-    """
-    command = [sys.executable, str(Path(__file__).resolve()), "--nominal", str(netlist)]
-    run = subprocess.run(command, env=dict(environment, SIGNOFF_DIR=str(folder)),
-                         capture_output=True, text=True)
-    if run.returncode != 0:
-        raise spice.SpiceError(f"nominal run failed: {run.stderr.strip()}")
-    found = figures(run.stdout)
-    for name in ("nominal_offset_mv", "slope_mv_per_k"):
-        if name not in found:
-            raise spice.SpiceError(f"nominal run printed no {name}")
-    return found["nominal_offset_mv"], found["slope_mv_per_k"]
+    def __init__(self, environment):
+        self.circuit = trip.TripBench(environment)
+        self.session = self.circuit.session
+        self.session.command("save all " + " ".join((FOLLOWER, *CORE_LEGS)))
+        self.disagreements = 0
+
+    def balance_mv(self):
+        return 1e3 * (self.session.voltage(NODE_OUTPUT) - self.session.voltage(NODE_DIODE))
+
+    def decide(self, code, swapped):
+        """Hot when the first stage sits below balance, as the trip search reads it too."""
+        self.circuit.set_controls(code, swapped, cal=True, hold=True)
+        self.session.operating_point(self.circuit.temperature)
+        self.circuit.points += 1
+        hot = self.balance_mv() < 0
+        if hot != (self.session.voltage(NODE_DECISION) > 0.5 * self.circuit.vdd_logic):
+            self.disagreements += 1
+        return hot
+
+    def calibrate(self):
+        self.circuit.set_ladder(True)
+        return calibration.calibrate(self.decide)
+
+    def sweep(self, code):
+        """The trip state at POINT_C and SLOPE_C, one dc sweep so that the second point continues from the first."""
+        self.circuit.set_controls(code, swap=False, cal=False, hold=False)
+        self.circuit.set_ladder(True)
+        failure = None
+        for nudge, gmin in spice.RETRIES:
+            temperatures = [POINT_C + nudge, SLOPE_C + nudge]
+            self.session.command(f"option gmin={gmin}")
+            try:
+                self.session.command(f"dc temp {temperatures[0]} {temperatures[1]} {SLOPE_C - POINT_C}")
+                scale = self.session.vector(SWEEP_SCALE)
+                if len(scale) != 2 or any(abs(value - wanted) > 1e-6 for value, wanted in zip(scale, temperatures)):
+                    raise spice.SpiceError(f"sweep ran at {scale}, not {temperatures}")
+                self.circuit.points += 2
+                return {name: list(zip(temperatures, self.session.vector(node)))
+                        for name, node in (("a", NODE_A), ("tap", NODE_TAP),
+                                           ("output", NODE_OUTPUT), ("diode", NODE_DIODE),
+                                           ("follower", FOLLOWER), *enumerate(CORE_LEGS))}
+            except spice.SpiceError as error:
+                failure = error
+            finally:
+                if gmin != spice.GMIN_DEFAULT:
+                    self.session.command(f"option gmin={spice.GMIN_DEFAULT}")
+        raise failure
 
 
-def measure_nominal(environment, netlist):
-    bench = held_in_trip_state(environment, netlist, Path(environment.get("SIGNOFF_DIR", ".")))
-    nominal_mv = offset_mv(bench, POINT_C)
-    low_mv = offset_mv(bench, SLOPE_LOW_C)
-    high_mv = offset_mv(bench, SLOPE_HIGH_C)
-    print(f"nominal_offset_mv = {nominal_mv:.9g}")
-    print(f"slope_mv_per_k = {slope_of(low_mv, high_mv):.9g}")
+def difference_mv(points, plus, minus):
+    return [(temperature, 1e3 * (value - other))
+            for (temperature, value), (_, other) in zip(points[plus], points[minus])]
 
 
-def measure(environment):
-    folder = Path(environment.get("SIGNOFF_DIR", "."))
-    netlist = Path(environment["SIGNOFF_NETLIST"])
-    subcircuits = kit_subcircuits(kit_models_folder(environment))
+def measure(environment, calibrated):
+    bench = PointBench(environment)
+    found = {}
+    code = CODE
+    if calibrated:
+        straight, swapped, code, fault = bench.calibrate()
+        found.update(code_straight=straight, code_swapped=swapped, code=code, cal_fault=int(fault),
+                     decisions_against_comparator=bench.disagreements)
+    points = bench.sweep(code)
 
-    # Nominal circuit
-    nominal_netlist = folder / "nominal_cells.spice"
-    nominal_netlist.write_text(quiet(netlist.read_text(), subcircuits, lambda cell, name: True))
-    nominal_mv, slope = nominal_figures(environment, nominal_netlist, folder / "nominal")
+    # Without the comparator: V(A) rises through V(tap) as the die heats
+    offset = difference_mv(points, "a", "tap")
+    trip_c, slope = zero_crossing(*offset)
+    found.update(offset_mv=offset[0][1], slope_mv_per_k=slope, trip_c=trip_c)
 
-    # This sample
-    sample = held_in_trip_state(environment, netlist, folder / "sample")
-    sample_mv = offset_mv(sample, POINT_C)
-    print(f"offset_mv = {sample_mv:.9g}")
-    print(f"nominal_offset_mv = {nominal_mv:.9g}")
-    print(f"slope_mv_per_k = {slope:.9g}")
-    print(f"trip_error_c = {trip_error_c(sample_mv, nominal_mv, slope):.9g}")
+    # Tap follower at 140 C
+    legs = [points[index][0][1] for index in range(len(CORE_LEGS))]
+    found.update(core_current_ua=1e6 * sum(legs) / 2,
+                 follower_share_pct=follower_share_pct(points["follower"][0][1], legs))
+
+    # With the calibrated code: the first stage falls through its balance
+    if calibrated:
+        balance = difference_mv(points, "output", "diode")
+        trip_calibrated_c, balance_slope = zero_crossing(*balance, falling=True)
+        found.update(balance_mv=balance[0][1], balance_slope_mv_per_k=balance_slope,
+                     trip_calibrated_c=trip_calibrated_c)
+    found["operating_points"] = bench.circuit.points
+    return found
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--nominal", metavar="NETLIST", help="only the nominal figures, on this netlist")
+    parser.add_argument("--calibrated", action="store_true",
+                        help="calibrate at the corner temperature first, and give the calibrated trip as well")
     options = parser.parse_args(arguments)
-    environment = dict(os.environ)
     try:
-        if options.nominal:
-            measure_nominal(environment, Path(options.nominal))
-        else:
-            measure(environment)
-    except (spice.SpiceError, NetlistError, KeyError, ValueError, OSError) as failure:
+        found = measure(dict(os.environ), options.calibrated)
+    except (spice.SpiceError, calibration.SearchError, NetlistError, KeyError, ValueError, OSError) as failure:
         print(f"trip_point bench failed: {failure}", file=sys.stderr)
         return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.9g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

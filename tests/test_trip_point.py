@@ -1,4 +1,4 @@
-"""The one-point trip bench: kit instances, mm_ok, slope, conversion and printed figures."""
+"""The one-point trip bench: kit instances, mm_ok, the zero crossing, the follower share and printed figures."""
 
 import sys
 import unittest
@@ -69,30 +69,76 @@ class QuietTest(unittest.TestCase):
             self.assertNotIn("mm_ok", self.line(start), start)
 
 
-class ConversionTest(unittest.TestCase):
-    def test_slope(self):
-        self.assertAlmostEqual(trip_point.slope_of(-15.0, 11.0), 2.6)
-        self.assertAlmostEqual(trip_point.slope_of(11.0, -15.0), -2.6)
+class CrossingTest(unittest.TestCase):
+    def test_rising_line(self):
+        trip, slope = trip_point.zero_crossing((140.0, -2.6), (145.0, 10.4))
+        self.assertAlmostEqual(slope, 2.6)
+        self.assertAlmostEqual(trip, 141.0)
+        trip, slope = trip_point.zero_crossing((140.0, 5.2), (145.0, 18.2))
+        self.assertAlmostEqual(trip, 138.0)
+
+    def test_falling_line(self):
+        trip, slope = trip_point.zero_crossing((140.0, 2.5), (145.0, -22.5), falling=True)
+        self.assertAlmostEqual(slope, -5.0)
+        self.assertAlmostEqual(trip, 140.5)
+
+    def test_wrong_direction_fails(self):
         with self.assertRaises(ValueError):
-            trip_point.slope_of(-15.0, 11.0, low_c=145.0, high_c=135.0)
+            trip_point.zero_crossing((140.0, 10.4), (145.0, -2.6))
+        with self.assertRaises(ValueError):
+            trip_point.zero_crossing((140.0, -2.6), (145.0, 10.4), falling=True)
+        with self.assertRaises(ValueError):
+            trip_point.zero_crossing((140.0, 1.0), (145.0, 1.0))
 
-    def test_higher_offset_trips_cooler(self):
-        self.assertAlmostEqual(trip_point.trip_error_c(5.0, -2.0, 2.5), -2.8)
-        self.assertAlmostEqual(trip_point.trip_error_c(-9.0, -2.0, 2.5), 2.8)
-        self.assertEqual(trip_point.trip_error_c(-2.0, -2.0, 2.5), 0.0)
+    def test_points_out_of_order_fail(self):
+        with self.assertRaises(ValueError):
+            trip_point.zero_crossing((145.0, 10.4), (140.0, -2.6))
 
-    def test_slope_not_positive_fails(self):
-        for slope in (0.0, -2.5, float("nan")):
-            with self.assertRaises(ValueError):
-                trip_point.trip_error_c(5.0, -2.0, slope)
+    def test_garbled_value_fails(self):
+        with self.assertRaises(ValueError):
+            trip_point.zero_crossing((140.0, float("nan")), (145.0, 10.4))
+
+    def test_difference_in_millivolts(self):
+        points = {"a": [(140.0, 1.2430), (145.0, 1.2590)], "tap": [(140.0, 1.2400), (145.0, 1.2440)]}
+        difference = trip_point.difference_mv(points, "a", "tap")
+        self.assertEqual([temperature for temperature, _ in difference], [140.0, 145.0])
+        self.assertAlmostEqual(difference[0][1], 3.0)
+        self.assertAlmostEqual(difference[1][1], 15.0)
+        self.assertAlmostEqual(trip_point.difference_mv(points, "tap", "a")[0][1], -3.0)
+
+
+class FollowerTest(unittest.TestCase):
+    def test_share_of_the_core_current(self):
+        legs = [0.8e-6, 0.8e-6, 0.9e-6, 0.9e-6]
+        self.assertAlmostEqual(trip_point.follower_share_pct(0.68e-6, legs), 40.0)
+        self.assertAlmostEqual(trip_point.follower_share_pct(0.17e-6, legs), 10.0)
+
+    def test_leg_order_does_not_matter(self):
+        for legs in ([0.8e-6, 0.9e-6, 0.8e-6, 0.9e-6], [0.9e-6, 0.9e-6, 0.8e-6, 0.8e-6]):
+            self.assertAlmostEqual(trip_point.follower_share_pct(0.51e-6, legs), 30.0)
+
+    def test_reversed_leg_fails(self):
+        with self.assertRaises(ValueError):
+            trip_point.follower_share_pct(0.68e-6, [0.8e-6, -0.8e-6, 0.9e-6, 0.9e-6])
+        with self.assertRaises(ValueError):
+            trip_point.follower_share_pct(0.68e-6, [0.8e-6, 0.0, 0.9e-6, 0.9e-6])
+
+    def test_missing_or_garbled_current_fails(self):
+        with self.assertRaises(ValueError):
+            trip_point.follower_share_pct(0.68e-6, [0.8e-6, 0.8e-6, 0.9e-6])
+        with self.assertRaises(ValueError):
+            trip_point.follower_share_pct(float("nan"), [0.8e-6, 0.8e-6, 0.9e-6, 0.9e-6])
+        with self.assertRaises(ValueError):
+            trip_point.follower_share_pct(0.68e-6, [0.8e-6, float("inf"), 0.9e-6, 0.9e-6])
 
 
 class FiguresTest(unittest.TestCase):
     def test_printed_figures(self):
         found = trip_point.figures((CASES / "trip_point_log.txt").read_text())
-        self.assertEqual(found["trip_error_c"], -1.60588207)
-        self.assertEqual(found["slope_mv_per_k"], 2.62439394)
-        self.assertEqual(len(found), 4)
+        self.assertEqual(found["trip_c"], 138.995939)
+        self.assertEqual(found["follower_share_pct"], 38.6697361)
+        self.assertEqual(found["operating_points"], 2)
+        self.assertEqual(len(found), 6)
 
     def test_two_values_of_one_name_fail(self):
         with self.assertRaises(ValueError):
