@@ -2,7 +2,8 @@
 
 Each group runs in a copy of the project under build/split/GROUP, whose cells carry mm_ok=0 on every
 kit instance outside the group. The one-point bench gives every group's trip spread without the
-comparator, and the trip bench gives the calibrated trip for the groups on the comparator's side.
+comparator. Its calibrated form, in a configuration written into the copy, gives the calibrated trip
+for the groups that reach the comparator.
 """
 
 import argparse
@@ -15,6 +16,7 @@ import shutil
 import statistics
 import subprocess
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -25,37 +27,57 @@ import trip_point  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "split"
 CONFIG = "signoff/tomtrip.toml"
+CALIBRATED_CONFIG = "split.toml"
 CORNER = "typical"
 SAMPLES = 30
 CORES = 2
-SUPPLY = "vdd=3.3"
 
 # Groups by cell and instance-name pattern. Every kit instance that no group names is in rest.
 GROUPS = {
     "core_pair": {"core": ["xq3_*", "xq4_*", "xq4d_*"]},
     "comparator_pair": {"core": ["xq1_*", "xq2_*", "xq1d_*"]},
-    "ptat_mirror": {"ptat": ["xm1", "xm1c", "xm2", "xm2c", "xm3", "xm3c", "xm4", "xm4c", "xm5", "xm5c",
-                             "xmv", "xmr", "xmpr", "xmpo"]},
-    "comparator_mirror": {"core": ["xma", "xmb"]},
-    "resistors_ratio": {"core": ["xr1_*", "xr2_*", "xr3_*", "xr4_*", "xr5_*", "xrt_*"]},
-    "resistors_other": {"core": ["xra_*", "xrb_*"], "ptat": ["xrb", "xrv"], "comparator": ["xload_*"]},
-    "trim": {"comparator": ["xtrim_*", "xfix", "xfix_sw", "xbit?", "xbit?_sw"]},
+    "ptat_mirror": {
+        "core": ["xm1a", "xm1b", "xm2a", "xm2b", "xm3",
+                 "xrsm1a_*", "xrsm1b_*", "xrsm2a_*", "xrsm2b_*", "xrsm3_*"],
+        "ptat": ["xm1c", "xm2c", "xm3c", "xm4", "xrm4", "xm4c", "xm5", "xrm5", "xm5c",
+                 "xm6", "xrm6", "xm6c", "xmv", "xrmv", "xmvc", "xmr", "xrmr", "xmrc"],
+    },
+    "comparator_mirror": {"core": ["xma", "xmb", "xrsma_*", "xrsmb_*"]},
+    "resistors": {"core": ["xr3_*", "xrt_*", "xr4_*", "xr5_*", "xr1_*", "xr2_*"], "ptat": ["xrv"],
+                  "comparator": ["xload_*"]},
+    "trim": {"comparator": ["xtrim_*", "xfix", "xfix_sw", "xbit?", "xbit?_sw", "xquarter", "xquarter_sw"]},
 }
 
-# Every rhigh instance is in one of these, and their union runs as a group of its own
-RESISTOR_PARTS = ("resistors_ratio", "resistors_other")
-RESISTOR_MODEL = "rhigh"
+# Every resistor is in the resistor group or is a mirror leg's source resistor
+RESISTOR_MODELS = ("rhigh", "rppd")
+RESISTOR_HOMES = ("resistors", "ptat_mirror", "comparator_mirror")
 
-# Groups that leave V(A) - V(tap) alone, so the calibrated trip is run for them too
-CALIBRATED = ("comparator_pair", "comparator_mirror", "trim")
+# Groups that reach the comparator, whose calibrated trip is run as well
+CALIBRATED = ("comparator_pair", "comparator_mirror", "resistors", "trim")
 
-# The core pair moves tap against the comparator's threshold by a PTAT amount, which calibration
-# at 27 C cancels only at 27 C. Its calibrated trip is run as well, to test the one-point figure.
-CHECKED = ("core_pair",)
+# Bench, figure and signoff's sigma row of each measurement
+ONE_POINT = ("trip_point", "trip_c", "trip_sigma_point")
+TRIP_CALIBRATED = ("trip_point_calibrated", "trip_calibrated_c", "trip_sigma_calibrated_point")
+FOLLOWER = "follower_share_pct"
 
-ONE_POINT = ("trip_point", "trip_error_c", "trip_sigma_point")
-TRIP = ("trip", "trip_c", "trip_sigma")
-UNCALIBRATED = ("trip", "trip_uncalibrated_c", "trip_sigma_uncalibrated")
+# The calibrated one-point bench and its sigma row, outside the sign-off
+CALIBRATED_TEXT = f"""# Sigma split only: the one-point bench calibrated first, written by benches/sigma_split.py
+include = "{CONFIG}"
+
+[[bench]]
+name = "{TRIP_CALIBRATED[0]}"
+command = "python3 benches/trip_point.py --calibrated"
+cell = ["core", "ptat", "startup", "comparator", "ladder", "buffer", "level_up"]
+
+[[spec]]
+name = "{TRIP_CALIBRATED[2]}"
+about = "Calibrated trip sigma from the first stage's balance at 140 C and 145 C, transistors"
+figure = "{TRIP_CALIBRATED[0]}.{TRIP_CALIBRATED[1]}"
+samples = {SAMPLES}
+statistic = "sigma"
+unit = "C"
+stretch = true
+"""
 
 
 class SplitError(RuntimeError):
@@ -98,14 +120,13 @@ def resolve(table, instances):
     return groups
 
 
-def resistor_union(groups, instances):
-    """Every rhigh instance, from the resistor parts, which must hold them all."""
-    union = set().union(*(groups[part] for part in RESISTOR_PARTS))
+def check_resistors(groups, instances):
+    """Every rhigh and rppd instance lies in the resistor group or in a mirror group, never in rest."""
+    homes = set().union(*(groups[group] for group in RESISTOR_HOMES))
     outside = sorted(f"{cell}/{name}" for (cell, name), model in instances.items()
-                     if model == RESISTOR_MODEL and (cell, name) not in union)
+                     if model in RESISTOR_MODELS and (cell, name) not in homes)
     if outside:
-        raise SplitError("rhigh instances in no resistor group: " + ", ".join(outside))
-    return union
+        raise SplitError("resistors outside " + ", ".join(RESISTOR_HOMES) + ": " + ", ".join(outside))
 
 
 def project_files(root):
@@ -115,7 +136,7 @@ def project_files(root):
 
 
 def make_copy(root, folder, cells, subcircuits, members):
-    """The project in folder, with mm_ok=0 on every kit instance outside members."""
+    """The project in folder, with mm_ok=0 on every kit instance outside members, and the calibrated bench."""
     if folder.exists():
         shutil.rmtree(folder)
     for name in project_files(root):
@@ -126,12 +147,13 @@ def make_copy(root, folder, cells, subcircuits, members):
         path = folder / "circuits" / f"{cell}.spice"
         path.write_text(trip_point.quiet(path.read_text(), subcircuits,
                                          lambda owner, name: (owner, name) not in members))
+    (folder / CALIBRATED_CONFIG).write_text(CALIBRATED_TEXT)
 
 
-def run_signoff(copy, bench, out, samples, extra=()):
+def run_signoff(copy, config, bench, out, samples):
     """signoff sim in a copy, with its CPU time in seconds."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", str(samples),
-               "-j", str(CORES), "--out", out, *extra]
+    command = ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", str(samples),
+               "-j", str(CORES), "--out", out]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(copy / f"{out}.log", "w") as log:
         finished = subprocess.run(command, cwd=copy, stdout=log, stderr=subprocess.STDOUT)
@@ -215,32 +237,36 @@ def root_sum_square(sigmas):
     return math.sqrt(sum(sigma * sigma for sigma in sigmas))
 
 
-def measured(copy, out, bench, figure, row, samples, nominal=None):
-    """Sigma, mean shift and seeds of one figure over the samples, checked against signoff's own sigma."""
-    spec = copy / out / "spec"
-    folders, plain = sample_folders(spec, bench, samples)
-    values = [figure_of(folder, figure) for folder in folders]
-    if nominal is None:
-        if plain is None:
-            raise SplitError(f"{bench}: no run without mismatch to take the nominal {figure} from")
-        nominal = figure_of(plain, figure)
+def sample_values(copy, out, bench, figure, samples):
+    """Seeds and values of one figure over samples 1 to samples."""
+    folders, _ = sample_folders(copy / out / "spec", bench, samples)
+    return [seed_of(folder) for folder in folders], [figure_of(folder, figure) for folder in folders]
+
+
+def measured(copy, out, bench, figure, row, samples, nominal):
+    """Sigma, mean shift from the nominal and seeds of one figure, checked against signoff's own sigma."""
+    seeds, values = sample_values(copy, out, bench, figure, samples)
     sigma, shift = spread(values, nominal)
-    reported = row_value((spec / "values.csv").read_text(), row)
+    reported = row_value((copy / out / "spec" / "values.csv").read_text(), row)
     if not math.isclose(sigma, reported, rel_tol=1e-6, abs_tol=1e-9):
         raise SplitError(f"{row}: sigma {sigma} here, {reported} in signoff's values")
-    return {"sigma": sigma, "shift": shift, "seeds": [seed_of(folder) for folder in folders],
-            "shifts": [value - nominal for value in values]}
+    return {"sigma": sigma, "shift": shift, "seeds": seeds, "shifts": [value - nominal for value in values]}
 
 
-def check_silenced(copy):
-    """Group none: two seeds give the nominal V(A) - V(tap) to the last digit."""
-    run_signoff(copy, ONE_POINT[0], "out", 2)
-    folders, _ = sample_folders(copy / "out" / "spec", ONE_POINT[0], 2)
-    offsets = [figure_of(folder, "offset_mv") for folder in folders]
-    nominal = [figure_of(folder, "nominal_offset_mv") for folder in folders]
-    if len(set(offsets + nominal)) != 1:
-        raise SplitError(f"mm_ok=0 everywhere still draws mismatch: offsets {offsets}, nominal {nominal}")
-    return offsets[0]
+def nominal_of(copy, out, bench, figure):
+    """The figure without mismatch: two seeds with every kit instance silenced must agree to the last digit."""
+    _, values = sample_values(copy, out, bench, figure, 2)
+    if values[0] != values[1]:
+        raise SplitError(f"mm_ok=0 everywhere still draws mismatch: {figure} is {values[0]} and {values[1]}")
+    return values[0]
+
+
+def lowest(seeds, values):
+    """The lowest value and its seed."""
+    if not values or len(seeds) != len(values):
+        raise SplitError(f"{len(values)} values for {len(seeds)} seeds")
+    index = min(range(len(values)), key=values.__getitem__)
+    return values[index], seeds[index]
 
 
 def seed_range(seeds):
@@ -256,59 +282,107 @@ def table_lines(rows, summary):
                      f"{len(result['seeds']):6d}")
     lines.append("")
     for label, value in summary:
-        lines.append(f"{label:<56} {value:8.3f}")
+        lines.append(f"{label:<60} {value:8.3f}")
     return lines
+
+
+def write_table(path, rows, summary):
+    with open(path, "w", newline="") as output:
+        writer = csv.writer(output)
+        writer.writerow(["group", "figure", "sigma_c", "mean_shift_c", "seeds"])
+        for group, figure, result in rows:
+            writer.writerow([group, figure, f"{result['sigma']:.6g}", f"{result['shift']:.6g}", len(result["seeds"])])
+        for label, value in summary:
+            writer.writerow([label, "", f"{value:.6g}", "", ""])
+
+
+def summary_of(one_point, calibrated, follower):
+    """Root-sum-square of the disjoint groups against the full run, and the follower's lowest share."""
+    leaves = [*GROUPS, "rest"]
+    summary = []
+    if all(group in one_point for group in [*leaves, "full"]):
+        summary += [("root-sum-square of the groups, one point",
+                     root_sum_square([one_point[group]["sigma"] for group in leaves])),
+                    ("full, one point", one_point["full"]["sigma"])]
+    if all(group in calibrated for group in [*CALIBRATED, "full"]):
+        best = [(calibrated.get(group) or one_point[group])["sigma"] for group in leaves]
+        summary += [("root-sum-square of the groups, calibrated where run", root_sum_square(best)),
+                    ("full, calibrated", calibrated["full"]["sigma"])]
+    if "lowest" in follower:
+        share, seed = follower["lowest"]
+        summary += [("follower share %, nominal", follower["nominal"]),
+                     (f"follower share %, lowest over the full run (seed {seed})", share)]
+    return summary
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=SAMPLES, help="seeds 1 to this many")
+    parser.add_argument("--one-point-only", action="store_true", help="leave out the calibrated runs")
     options = parser.parse_args(arguments)
+    started = time.monotonic()
+    rows = []
+    one_point = {}
+    calibrated = {}
+    follower = {}
+    faults = {}
+    cpu = {}
+    wall = {}
     try:
         cells = tomllib.loads((ROOT / CONFIG).read_text())["library"]["cells"]
         subcircuits = trip_point.kit_subcircuits(trip_point.kit_models_folder({}))
         instances = kit_instances(ROOT, cells, subcircuits)
         groups = resolve(GROUPS, instances)
-        groups["resistors"] = resistor_union(groups, instances)
+        check_resistors(groups, instances)
         groups["full"] = set(instances)
         models = sorted(set(instances.values()))
         print("kit subcircuits, each with mm_ok: " + ", ".join(models))
+        for group, members in groups.items():
+            print(f"group {group}: {len(members)} kit instances")
+        BUILD.mkdir(parents=True, exist_ok=True)
 
-        # Group none first: mm_ok=0 must leave no mismatch
-        make_copy(ROOT, BUILD / "none", cells, subcircuits, set())
-        check_silenced(BUILD / "none")
-        print("group none: two seeds give the nominal V(A) - V(tap)")
+        # Group none first: mm_ok=0 must leave no mismatch, and gives the nominal figures
+        none = BUILD / "none"
+        make_copy(ROOT, none, cells, subcircuits, set())
+        cpu["none"] = run_signoff(none, CONFIG, ONE_POINT[0], "out", 2)
+        nominal = nominal_of(none, "out", ONE_POINT[0], ONE_POINT[1])
+        follower["nominal"] = nominal_of(none, "out", ONE_POINT[0], FOLLOWER)
+        if not options.one_point_only:
+            cpu["none"] += run_signoff(none, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", 2)
+            nominal_calibrated = nominal_of(none, "out_calibrated", TRIP_CALIBRATED[0], TRIP_CALIBRATED[1])
+            print(f"group none: nominal trip {nominal:.3f} C one point, {nominal_calibrated:.3f} C calibrated")
+        else:
+            print(f"group none: nominal trip {nominal:.3f} C one point")
 
-        # One point for every group, calibrated trip for the comparator's side
-        rows = []
-        cpu = {}
-        one_point = {}
-        calibrated = {}
-        order = [*GROUPS, "resistors", "rest", "full"]
-        for group in order:
+        # One point for every group, the full run last
+        for group in [*GROUPS, "rest", "full"]:
+            began = time.monotonic()
             copy = BUILD / group
             make_copy(ROOT, copy, cells, subcircuits, groups[group])
-            cpu[group] = run_signoff(copy, ONE_POINT[0], "out", options.samples)
-            one_point[group] = measured(copy, "out", *ONE_POINT, options.samples, nominal=0.0)
+            cpu[group] = run_signoff(copy, CONFIG, ONE_POINT[0], "out", options.samples)
+            one_point[group] = measured(copy, "out", *ONE_POINT, options.samples, nominal)
             rows.append((group, "one point", one_point[group]))
-            if group in CALIBRATED + CHECKED + ("full",):
-                cpu[group] += run_signoff(copy, TRIP[0], "out_trip", options.samples, ("--at", SUPPLY))
-                calibrated[group] = measured(copy, "out_trip", *TRIP, options.samples)
-                rows.append((group, "calibrated", calibrated[group]))
-                rows.append((group, "cal - point", difference(calibrated[group], one_point[group])))
-            print(f"{group}: {rows[-1][2]['sigma']:.3f} C, {cpu[group]:.0f} s of CPU", flush=True)
-        before = measured(BUILD / "full", "out_trip", *UNCALIBRATED, options.samples)
-        rows.append(("full", "uncalibrated", before))
+            if group == "full":
+                follower["lowest"] = lowest(*sample_values(copy, "out", ONE_POINT[0], FOLLOWER, options.samples))
+            wall[group] = time.monotonic() - began
+            print(f"{group}: one point {one_point[group]['sigma']:.3f} C, {wall[group]:.0f} s", flush=True)
+            write_table(BUILD / "split.csv", rows, summary_of(one_point, calibrated, follower))
 
-        # Root-sum-square of the disjoint groups against the full run
-        leaves = [*GROUPS, "rest"]
-        best = [(calibrated.get(group) or one_point[group])["sigma"] for group in leaves]
-        summary = [
-            ("root-sum-square of the groups, one point", root_sum_square([one_point[g]["sigma"] for g in leaves])),
-            ("full, one point", one_point["full"]["sigma"]),
-            ("root-sum-square of the groups, calibrated where run", root_sum_square(best)),
-            ("full, calibrated", calibrated["full"]["sigma"]),
-        ]
+        # Calibrated trip for the comparator's groups, the full run last
+        for group in [] if options.one_point_only else [*CALIBRATED, "full"]:
+            began = time.monotonic()
+            copy = BUILD / group
+            cpu[group] += run_signoff(copy, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", options.samples)
+            calibrated[group] = measured(copy, "out_calibrated", *TRIP_CALIBRATED, options.samples,
+                                         nominal_calibrated)
+            rows.append((group, "calibrated", calibrated[group]))
+            rows.append((group, "cal - point", difference(calibrated[group], one_point[group])))
+            faults[group] = sum(sample_values(copy, "out_calibrated", TRIP_CALIBRATED[0], "cal_fault",
+                                              options.samples)[1])
+            wall[group] += time.monotonic() - began
+            print(f"{group}: {faults[group]:.0f} calibration faults, calibrated {calibrated[group]['sigma']:.3f} C, {wall[group]:.0f} s in all", flush=True)
+            write_table(BUILD / "split.csv", rows, summary_of(one_point, calibrated, follower))
+        summary = summary_of(one_point, calibrated, follower)
         seeds = sorted({seed for _, _, result in rows for seed in result["seeds"]})
     except (SplitError, trip_point.NetlistError, OSError, KeyError, ValueError,
             subprocess.CalledProcessError, tomllib.TOMLDecodeError) as failure:
@@ -316,18 +390,16 @@ def main(arguments=None):
         return 1
 
     # Table, and the same in build/split/split.csv
-    with open(BUILD / "split.csv", "w", newline="") as output:
-        writer = csv.writer(output)
-        writer.writerow(["group", "figure", "sigma_c", "mean_shift_c", "seeds"])
-        for group, figure, result in rows:
-            writer.writerow([group, figure, f"{result['sigma']:.6g}", f"{result['shift']:.6g}", len(result["seeds"])])
-        for label, value in summary:
-            writer.writerow([label, "", f"{value:.6g}", "", ""])
+    write_table(BUILD / "split.csv", rows, summary)
     print("")
     print("\n".join(table_lines(rows, summary)))
     print("")
-    print(f"corner {CORNER}, seeds {seed_range(seeds)}, CPU {sum(cpu.values()) / 60:.1f} min "
-          + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in cpu.items()))
+    print(f"corner {CORNER}, seeds {seed_range(seeds)}, {(time.monotonic() - started) / 60:.1f} min on {CORES} cores, "
+          f"CPU {sum(cpu.values()) / 60:.1f} min")
+    if faults:
+        print("seeds whose calibration ended on a rail: " + ", ".join(f"{group} {count:.0f}"
+                                                                  for group, count in faults.items()))
+    print("wall time by group: " + ", ".join(f"{group} {seconds / 60:.1f} min" for group, seconds in wall.items()))
     return 0
 
 

@@ -47,24 +47,26 @@ class ResolveTest(unittest.TestCase):
         with self.assertRaises(sigma_split.SplitError):
             sigma_split.resolve({"all": {"pair": ["x*"], "inner": ["x*"]}}, case_instances())
 
-    def test_every_rhigh_in_a_resistor_part(self):
+    def test_every_resistor_in_a_resistor_home(self):
         instances = case_instances()
-        table = {"resistors_ratio": {"pair": ["xr_*"]}, "resistors_other": {"inner": ["xr"]}}
-        groups = sigma_split.resolve(table, instances)
-        self.assertEqual(sigma_split.resistor_union(groups, instances), {("pair", "xr_0"), ("inner", "xr")})
-        table = {"resistors_ratio": {"pair": ["xr_*"]}, "resistors_other": {"inner": ["xm"]}}
+        table = {"resistors": {"pair": ["xr_*"]}, "ptat_mirror": {"inner": ["xr"]}, "comparator_mirror": {}}
+        sigma_split.check_resistors(sigma_split.resolve(table, instances), instances)
+        table = {"resistors": {"pair": ["xr_*"]}, "ptat_mirror": {"inner": ["xm"]}, "comparator_mirror": {}}
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.resistor_union(sigma_split.resolve(table, instances), instances)
+            sigma_split.check_resistors(sigma_split.resolve(table, instances), instances)
 
     def test_project_table_fits_the_circuits(self):
         cells = tomllib.loads((ROOT / sigma_split.CONFIG).read_text())["library"]["cells"]
         subcircuits = trip_point.kit_subcircuits(trip_point.kit_models_folder({}))
         instances = sigma_split.kit_instances(ROOT, cells, subcircuits)
         groups = sigma_split.resolve(sigma_split.GROUPS, instances)
-        self.assertEqual(len(sigma_split.resistor_union(groups, instances)),
-                         sum(1 for model in instances.values() if model == "rhigh"))
-        self.assertEqual(len(groups["comparator_mirror"]), 2)
-        self.assertEqual(len(groups["core_pair"]), len(groups["comparator_pair"]))
+        sigma_split.check_resistors(groups, instances)
+        self.assertEqual(len(groups["core_pair"]), 16 * 48)
+        self.assertEqual(len(groups["comparator_pair"]), 16 * 16)
+        self.assertEqual(len(groups["comparator_mirror"]), 2 + 2 * 15)
+        self.assertEqual(sum(len(members) for members in groups.values()), len(instances))
+        self.assertTrue(all(name.startswith("xm") for cell, name in groups["ptat_mirror"]
+                            if instances[(cell, name)] == "sg13_hv_pmos"))
 
 
 class StatisticsTest(unittest.TestCase):
@@ -95,6 +97,19 @@ class StatisticsTest(unittest.TestCase):
             sigma_split.difference(calibrated, dict(one_point, seeds=[1, 2, 4]))
 
 
+class LowestTest(unittest.TestCase):
+    def test_lowest_in_either_order(self):
+        self.assertEqual(sigma_split.lowest([1, 2, 3], [38.0, 31.5, 40.0]), (31.5, 2))
+        self.assertEqual(sigma_split.lowest([3, 2, 1], [40.0, 31.5, 38.0]), (31.5, 2))
+        self.assertEqual(sigma_split.lowest([1, 2], [-5.0, 5.0]), (-5.0, 1))
+
+    def test_missing_values_fail(self):
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.lowest([], [])
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.lowest([1, 2, 3], [38.0, 31.5])
+
+
 class SignoffOutputTest(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
@@ -106,45 +121,51 @@ class SignoffOutputTest(unittest.TestCase):
         shutil.rmtree(self.folder)
 
     def test_known_run(self):
-        result = sigma_split.measured(self.copy, "out", *TRIP, 3)
+        result = sigma_split.measured(self.copy, "out", *TRIP, 3, 139.5)
         self.assertAlmostEqual(result["sigma"], 1.6072751268, places=9)
         self.assertAlmostEqual(result["shift"], 0.3333333333, places=9)
         self.assertEqual(result["seeds"], [1, 2, 3])
         self.assertEqual(result["shifts"], [1.5, -1.5, 1.0])
 
-    def test_given_nominal(self):
-        result = sigma_split.measured(self.copy, "out", *TRIP, 3, nominal=140.0)
+    def test_other_nominal(self):
+        result = sigma_split.measured(self.copy, "out", *TRIP, 3, 140.0)
         self.assertAlmostEqual(result["shift"], -0.1666666667, places=9)
 
     def test_missing_sample_fails(self):
         shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3_sample_2")
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 3)
+            sigma_split.measured(self.copy, "out", *TRIP, 3, 139.5)
 
     def test_more_samples_than_asked_fail(self):
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 2)
+            sigma_split.measured(self.copy, "out", *TRIP, 2, 139.5)
 
     def test_garbled_figure_fails(self):
         (self.spec / "trip" / "typical_vdd_3.3_sample_3" / "command.log").write_text("trip_c = 140.5.1\n")
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 3)
-
-    def test_missing_nominal_fails(self):
-        shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3")
-        with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 3)
+            sigma_split.measured(self.copy, "out", *TRIP, 3, 139.5)
 
     def test_sigma_against_signoff(self):
         values = self.spec / "values.csv"
         values.write_text(values.read_text().replace("1.6072751268321592", "3.2145502536643184"))
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 3)
+            sigma_split.measured(self.copy, "out", *TRIP, 3, 139.5)
 
     def test_missing_seed_fails(self):
         (self.spec / "trip" / "typical_vdd_3.3_sample_1" / "header.spice").write_text("* typical sample 1\n")
         with self.assertRaises(sigma_split.SplitError):
-            sigma_split.measured(self.copy, "out", *TRIP, 3)
+            sigma_split.measured(self.copy, "out", *TRIP, 3, 139.5)
+
+    def test_nominal_from_two_silenced_seeds(self):
+        shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3_sample_3")
+        sample = self.spec / "trip" / "typical_vdd_3.3_sample_2" / "command.log"
+        sample.write_text(sample.read_text().replace("trip_c = 138.0", "trip_c = 141.0"))
+        self.assertEqual(sigma_split.nominal_of(self.copy, "out", "trip", "trip_c"), 141.0)
+
+    def test_nominal_from_seeds_that_differ_fails(self):
+        shutil.rmtree(self.spec / "trip" / "typical_vdd_3.3_sample_3")
+        with self.assertRaises(sigma_split.SplitError):
+            sigma_split.nominal_of(self.copy, "out", "trip", "trip_c")
 
 
 class ValuesTest(unittest.TestCase):
