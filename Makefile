@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer signoff layout extracted clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer sigma_split signoff layout extracted clean
 
 all: main
 
@@ -61,6 +61,11 @@ vtr trim_step:
 # Ten seeds calibrated at -40 C and at 160 C, their trip against the code found at 27 C
 cal_temperature: rtl netlists extracted
 	$(SIGNOFF) sim benches/design.toml $@ --corner typical --samples 10 -j 2
+
+# Trip sigma with mismatch on one group of devices at a time, 30 seeds at typical on two cores,
+# on the schematic, where each group's mismatch can be switched off
+sigma_split: netlists
+	$(PYTHON) benches/sigma_split.py
 
 signoff: rtl netlists extracted
 	$(SIGNOFF) run $(CONFIG)
