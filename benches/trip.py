@@ -30,6 +30,9 @@ EDGE_SPAN_C = 2.0
 # default 1e-3, which moves no flip by a step of the knob.
 SWEEP_RELTOL = 1e-3
 GLITCH_STEPS = 4
+
+# The flip moves about 2.75 mV/K at typical. A pair of flips outside 1 to 6 mV/K is a failed path.
+SLOPE_RANGE_V_PER_K = (1e-3, 6e-3)
 RELTOL = re.compile(r"\breltol\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 
 FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14), (0.5, spice.GMIN_DEFAULT), (-0.5, 1e-13))
@@ -148,6 +151,17 @@ def edge_temperature(cool, cool_flip, warm, warm_flip):
     if cool_flip == warm_flip:
         raise ValueError("flip voltage does not move with temperature")
     return cool + (warm - cool) * cool_flip / (cool_flip - warm_flip)
+
+
+def check_slope(cool_flip, warm_flip, span):
+    """A pair of flips whose slope no comparator input has is a failed path, not an edge.
+
+    A sweep that stopped short of the flip once gave a pair that put the release at -101 C.
+    """
+    if all(abs(flip) < KNOB_RANGE_V for flip in (cool_flip, warm_flip)):
+        slope = (cool_flip - warm_flip) / span
+        if not SLOPE_RANGE_V_PER_K[0] <= slope <= SLOPE_RANGE_V_PER_K[1]:
+            raise ValueError(f"flip moves {1e3 * slope:.3f} mV/K, outside {SLOPE_RANGE_V_PER_K}")
 
 
 def deck_reltol(header_text):
@@ -274,7 +288,9 @@ class TripBench:
         for shift, gmin in FLIP_RETRIES:
             self.session.command(f"option gmin={gmin}")
             try:
-                return (cool + shift, warm + shift) + self.flips(cool + shift, warm + shift)
+                cool_flip, warm_flip = self.flips(cool + shift, warm + shift)
+                check_slope(cool_flip, warm_flip, warm - cool)
+                return cool + shift, warm + shift, cool_flip, warm_flip
             except (spice.SpiceError, ValueError) as error:
                 failure = error
             finally:

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import aborted_flip, code_source, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
+from trip import aborted_flip, check_slope, code_source, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -124,6 +124,20 @@ class AbortedFlipTest(unittest.TestCase):
             aborted_flip(self.MESSAGE.format("0.001"), self.KNOBS, [0.0], 0.6)
         with self.assertRaises(spice.SpiceError):
             aborted_flip("stderr Error: no convergence", self.KNOBS, [0.0, 0.0, 0.0], 0.6)
+
+
+class CheckSlopeTest(unittest.TestCase):
+    def test_comparator_slope_passes(self):
+        check_slope(0.00375, -0.00175, 2.0)
+        check_slope(float("inf"), 0.001, 2.0)
+
+    def test_flat_or_reversed_slope_fails(self):
+        with self.assertRaises(ValueError):
+            check_slope(0.001, 0.0009, 2.0)
+        with self.assertRaises(ValueError):
+            check_slope(-0.00175, 0.00375, 2.0)
+        with self.assertRaises(ValueError):
+            check_slope(0.02, -0.02, 2.0)
 
 
 class DeckReltolTest(unittest.TestCase):
