@@ -25,7 +25,7 @@ $(BUILD)/rtl/tomtrip_cal.vvp: rtl/tomtrip_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # Whole circuit powering up and calibrating at typical, then its trip and release
-main: rtl netlists
+main: rtl netlists extracted
 	$(SIGNOFF) sim $(CONFIG) startup --corner typical
 	$(SIGNOFF) sim $(CONFIG) trip --corner typical --samples 0 --at vdd=3.3
 	$(PYTHON) benches/codes.py
@@ -51,7 +51,7 @@ extracted: layout
 	$(SIGNOFF) extract signoff/tomtrip_core.toml core
 	$(PYTHON) layout/extracted.py $(BUILD)/extracted/core.spice $(BUILD)/pex/core.spice
 
-transfer:
+transfer: extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
 
 # Held comparator benches and crossing corners live in a configuration of their own, outside the sign-off
