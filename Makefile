@@ -55,7 +55,7 @@ transfer: extracted
 	$(SIGNOFF) sim $(CONFIG) $@ --corner typical
 
 # Held comparator benches and crossing corners live in a configuration of their own, outside the sign-off
-vtr trim_step:
+vtr trim_step: extracted
 	$(SIGNOFF) sim benches/design.toml $@ --corner typical
 
 # Ten seeds calibrated at -40 C and at 160 C, their trip against the code found at 27 C
