@@ -112,3 +112,6 @@ Final arrays, corners and the drawn core
    * - At slow_cold, 3.0 V, a knob sweep read cold again after its flip, to its end.
      - A point that failed came back from the fallback in another state, and the sweep went on from there.
      - A failed or inconsistent knob sweep is run again a quarter or half kelvin away with another gmin, up to five paths.
+   * - At slow_cold, 3.0 V, the release edge still failed on all five paths, and the run ran out of its 30 minutes.
+     - Not found. Each path's knob sweeps near 122 C either read cold again after the flip or gave a pair of flips with no comparator's slope. Trip and release at the other corners and supplies, and the trip at this one from the supply_shift bench, are fine.
+     - None yet. The trip, trip_stretch and hysteresis rows stand in signoff/pending with their best figures.

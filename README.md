@@ -23,41 +23,30 @@ A small SystemVerilog controller calibrates the comparator at every power-up. It
 
 ## Results
 
-The table is spec/table.md from `signoff run signoff/tomtrip.toml` in CI, at the three corners (typical, slow_cold at ss, 3.0 V and -40 C, fast_hot at ff, 3.6 V and 160 C) with 30 mismatch seeds at typical for the sigma rows. Every transistor figure comes from the schematic, because the core is not drawn yet. The run ends SIGNOFF OPEN: trip_sigma misses at the first-cut array size, and the model and the flow are not built yet. Each of them stands in signoff/pending.
+The figures below come from single-bench runs (`signoff sim signoff/tomtrip.toml BENCH --corner C`) on the extracted core, with the schematics of the other cells, unless a line says schematic. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. A whole sign-off run of this state has not finished yet (see Status).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Trip temperature after calibration, 3.0 to 3.6 V, transistors | at least 132, at most 148 | 141.58 | C | slow_cold vdd=3.0 | 139.33 | 141.58 | met on the schematic |
-| Trip temperature after calibration within 5 C, transistors | at least 135, at most 145 | 141.58 | C | slow_cold vdd=3.0 | 139.33 | 141.58 | met on the schematic (stretch) |
-| Trip minus release temperature, transistors | at least 16, at most 24 | 20.376 | C | fast_hot vdd=3.0 | 20.027 | 20.376 | met on the schematic |
-| Trip shift from 3.0 to 3.6 V, transistors | at most 2 | 0.15869 | C | typical | 0.15869 | 0.15869 | met on the schematic |
-| Trip sigma after calibration, fixed-seed mismatch, transistors | at most 2 | 4.9397 | C | typical, sigma of 30 samples | 4.9397 | 4.9397 | missed on the schematic |
-| Trip sigma before calibration, printed beside the calibrated one | no limit | 12.972 | C | typical, sigma of 30 samples | 12.972 | 12.972 | measured on the schematic (stretch) |
-| Current from the 3.3 V rail after calibration, typical, 3.3 V, 27 C, transistors | at most 10 | 3.9016 | uA | typical | 3.9016 | 3.9016 | met on the schematic |
-| From a 10 us supply ramp to a valid OTP, calibration logic in the loop, transistors | at most 2 | 1.3002 | ms | typical | 1.3002 | 1.3002 | met on the schematic |
-| OTP after power-up matches the die temperature at every corner, transistors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Closed-loop temperature sweep up and down gives one clean trip and one clean release, transistors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| PTAT core loop phase margin, transistors | at least 45 | 92.28 | deg | fast_hot | 92.28 | 92.58 | met on the schematic |
-| PTAT core current within 1% of final after a 10 us supply ramp, transistors | at most 100 | 25.328 | us | slow_cold | 13.317 | 25.328 | met on the schematic |
-| Start-up current left in the core after release, as a share of the core current, transistors | at most 1 | 0.00020555 | % | fast_hot | 6.1936e-07 | 0.00020555 | met on the schematic |
-| Model trip minus transistor trip at the same corner | at least -1.5, at most 1.5 |  | C |  |  |  | not measured |
-| Self-checking RTL bench around the model: failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Icarus reset test: outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed logic at slow and fast Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic at slow and fast Liberty with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations left by the stock flow | at most 0 |  |  |  |  |  | not measured |
-| PTAT core within 1% of final after a 10 us supply ramp at 160 C, full-array leakage with 40 more junctions on Q4's collector, transistors | at most 100 | 30.19 | us | slow_cold temp=160 | 14.5 | 30.19 | met on the schematic |
-| As core_leakage_startup, with the 40 more junctions on Q3's collector, transistors | at most 100 | 23.43 | us | slow_cold temp=160 | 11.925 | 23.43 | met on the schematic |
-| PTAT core current at 160 C with full-array leakage and 40 more junctions on Q4's collector, against the run without extra leakage, transistors | at least -10, at most 10 | -7.5596 | % | slow_cold temp=160 | -7.5596 | -4.3304 | met on the schematic |
-| Comparator decision a quarter trim step past balance after a code change, transistors | at most 55 | 13.79 | us | slow_cold | 4.6402 | 13.79 | met on the schematic |
-| Power-up at 130 C, calibration logic in the loop: wrong OTP, done, hold, cal_fault or code, transistors | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Power-up with the calibration logic in the loop, fixed-seed mismatch: wrong OTP, done, hold, cal_fault or code, transistors | at most 0 | 0 |  | typical sample 1 | 0 | 0 | met on the schematic |
+| Row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Trip after calibration at 3.0 / 3.3 / 3.6 V | 132 to 148 C | 140.38 / 140.38 / 140.32 | 142.78 / 142.72 / 142.72 | 140.38 / 140.29 / 140.29 | trip and supply_shift benches, extracted |
+| Hysteresis at 3.3 V | 16 to 24 C | 20.61 | 20.63 | 20.60 | trip bench, extracted |
+| Trip shift from 3.0 to 3.6 V | at most 2 C | 0.06 | 0.06 | 0.10 | trip and supply_shift benches, extracted |
+| Trip sigma after calibration, 30 seeds | at most 2 C | 1.13 | | | trip bench, extracted |
+| Trip sigma before calibration, 30 seeds | printed | 9.3 | | | trip bench, extracted |
+| Supply current after calibration | at most 10 uA at typical | 3.75 | 1.87 | 13.74 | startup bench, extracted (fast_hot misses our stretch row) |
+| Supply ramp to valid OTP | at most 2 ms | 1.300 | 1.300 | 1.300 | startup bench, extracted |
+| Wrong OTP, done, hold, cal_fault or code after power-up | 0 | 0 | 0 | 0 | startup bench, extracted |
+| PTAT loop phase margin | at least 45 deg | | 114.1 | 101.4 | core_loop bench, extracted |
+| Replica loop phase margin | at least 45 deg | 90.2 | 90.1 | 90.5 | replica_loop bench, extracted |
+| Comparator decision a quarter step past balance | at most 55 us | 3.56 | | | settle bench, extracted |
+| Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | | | transfer bench, schematic |
+| Drawn core area | | 0.1831 mm2 | | | signoff/tomtrip_core.toml |
+| Core balance at 140 C, core alone | 1.210 to 1.226 V | 1.2183 | 1.2209 | 1.2206 | core_balance bench, extracted |
 
-The supply current limit holds at typical only, as the specification states it. At fast_hot the power-up run draws 13.1 uA after calibration, and 1.8 uA at slow_cold.
+The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_core.toml), and both planted faults are declared there and in signoff/tomtrip.toml.
 
 ![OTP against die temperature](doc/transfer.png)
 
-The closed-loop sweep at typical (transfer bench, schematic) trips between 139 and 139.5 C on the way up and releases between 119 and 119.5 C on the way down. doc/plot_transfer.py draws it from the bench's transfer.csv.
+The plot is the closed-loop sweep of the first cut at typical (transfer bench, schematic), which tripped between 139 and 139.5 C on the way up and released between 119 and 119.5 C on the way down. doc/plot_transfer.py draws it from the bench's transfer.csv.
 
 ## Getting started
 
