@@ -132,6 +132,8 @@ Known gaps, each with its record:
 
 | Gap | Where it is recorded |
 |---|---|
+| The trip bench's release edge at slow_cold, 3.0 V, fails on all five sweep paths | signoff/pending, doc/failures.rst |
+| The closed-loop transfer on the extracted core at slow_cold and fast_hot has not finished a run | doc/failures.rst |
 | Trip 149.5 C at resistors bcs with HBTs wcs, 3.0 V, power-up at 160 C, over the 148 C limit. The kit's Is and sheet resistance spreads, which no calibration sees | doc/corners.rst, case C1 in doc/design_review.rst |
 | Supply current 13.7 uA at fast_hot after calibration, over our 10 uA stretch row | doc/design_review.rst, case C8 |
 | Calibration at -40 C and 160 C against 27 C (make cal_temperature) not run yet | doc/design_review.rst, case C9 |
