@@ -115,3 +115,6 @@ Final arrays, corners and the drawn core
    * - At slow_cold, 3.0 V, the release edge still failed on all five paths, and the run ran out of its 30 minutes.
      - Not found. Each path's knob sweeps near 122 C either read cold again after the flip or gave a pair of flips with no comparator's slope. Trip and release at the other corners and supplies, and the trip at this one from the supply_shift bench, are fine.
      - None yet. The trip, trip_stretch and hysteresis rows stand in signoff/pending with their best figures.
+   * - The settle bench's balance search still failed at fast_hot on the extracted core in the whole CI run.
+     - A point of a sweep near the comparator's balance did not converge, and the fallback's transient operating point failed there.
+     - None yet. The row comparator_decision stands in signoff/pending with 3.56 us at typical and 17.2 us at slow_cold.

@@ -38,8 +38,8 @@ The figures below come from single-bench runs (`signoff sim signoff/tomtrip.toml
 | PTAT loop phase margin | at least 45 deg | 106.1 | 114.1 | 101.4 | core_loop bench, extracted |
 | PTAT core within 1 % of final after a 10 us supply ramp | at most 100 us | 34.7 | 44.3 | 27.8 | core_startup bench, extracted |
 | Replica loop phase margin | at least 45 deg | 90.2 | 90.1 | 90.5 | replica_loop bench, extracted |
-| Comparator decision a quarter step past balance | at most 55 us | 3.56 | | | settle bench, extracted |
-| Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | | | transfer bench, schematic |
+| Comparator decision a quarter step past balance | at most 55 us | 3.56 | 17.2 | search failed | settle bench, extracted |
+| Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | | 0 / 192.5 | transfer bench, extracted |
 | Drawn core area | | 0.1831 mm2 | | | signoff/tomtrip_core.toml |
 | Core balance at 140 C, core alone | 1.210 to 1.226 V | 1.2183 | 1.2209 | 1.2206 | core_balance bench, extracted |
 
@@ -133,7 +133,8 @@ Known gaps, each with its record:
 | Gap | Where it is recorded |
 |---|---|
 | The trip bench's release edge at slow_cold, 3.0 V, fails on all five sweep paths | signoff/pending, doc/failures.rst |
-| The closed-loop transfer on the extracted core at slow_cold and fast_hot has not finished a run | doc/failures.rst |
+| The settle bench's balance search fails at fast_hot on the extracted core | signoff/pending, doc/failures.rst |
+| The closed-loop transfer on the extracted core at slow_cold had not finished in the CI run | doc/failures.rst |
 | Trip 149.5 C at resistors bcs with HBTs wcs, 3.0 V, power-up at 160 C, over the 148 C limit. The kit's Is and sheet resistance spreads, which no calibration sees | doc/corners.rst, case C1 in doc/design_review.rst |
 | Supply current 13.7 uA at fast_hot after calibration, over our 10 uA stretch row | doc/design_review.rst, case C8 |
 | Calibration at -40 C and 160 C against 27 C (make cal_temperature) not run yet | doc/design_review.rst, case C9 |
