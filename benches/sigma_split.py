@@ -152,6 +152,21 @@ def make_copy(root, folder, cells, subcircuits, members):
     (folder / CALIBRATED_CONFIG).write_text(CALIBRATED_TEXT)
 
 
+def check_copy(root, folder, cells, subcircuits, members):
+    """A copy left by an earlier split holds the cells and benches that make_copy would write now."""
+    wanted = {f"circuits/{cell}.spice": trip_point.quiet((root / "circuits" / f"{cell}.spice").read_text(),
+                                                         subcircuits,
+                                                         lambda owner, name: (owner, name) not in members)
+              for cell in cells}
+    for name in ("benches/trip_point.py", "benches/trip.py", "benches/calibration.py", "benches/spice.py"):
+        wanted[name] = (root / name).read_text()
+    wanted[CALIBRATED_CONFIG] = CALIBRATED_TEXT
+    for name, text in wanted.items():
+        path = folder / name
+        if not path.exists() or path.read_text() != text:
+            raise SplitError(f"{path} differs from the project now, so its runs are stale")
+
+
 def run_signoff(copy, config, bench, out, samples):
     """signoff sim in a copy, with its CPU time in seconds."""
     # The schematics, since the groups switch mismatch off in the cells' own files
@@ -322,7 +337,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=SAMPLES, help="seeds 1 to this many")
     parser.add_argument("--one-point-only", action="store_true", help="leave out the calibrated runs")
+    parser.add_argument("--tabulate", action="store_true",
+                        help="simulate nothing, and give the table from the runs left in build/split")
     options = parser.parse_args(arguments)
+    copy_project = check_copy if options.tabulate else make_copy
+    simulate = (lambda *given: 0.0) if options.tabulate else run_signoff
     started = time.monotonic()
     rows = []
     one_point = {}
@@ -346,12 +365,12 @@ def main(arguments=None):
 
         # Group none first: mm_ok=0 must leave no mismatch, and gives the nominal figures
         none = BUILD / "none"
-        make_copy(ROOT, none, cells, subcircuits, set())
-        cpu["none"] = run_signoff(none, CONFIG, ONE_POINT[0], "out", 2)
+        copy_project(ROOT, none, cells, subcircuits, set())
+        cpu["none"] = simulate(none, CONFIG, ONE_POINT[0], "out", 2)
         nominal = nominal_of(none, "out", ONE_POINT[0], ONE_POINT[1])
         follower["nominal"] = nominal_of(none, "out", ONE_POINT[0], FOLLOWER)
         if not options.one_point_only:
-            cpu["none"] += run_signoff(none, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", 2)
+            cpu["none"] += simulate(none, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", 2)
             nominal_calibrated = nominal_of(none, "out_calibrated", TRIP_CALIBRATED[0], TRIP_CALIBRATED[1])
             print(f"group none: nominal trip {nominal:.3f} C one point, {nominal_calibrated:.3f} C calibrated")
         else:
@@ -361,8 +380,8 @@ def main(arguments=None):
         for group in [*GROUPS, "rest", "full"]:
             began = time.monotonic()
             copy = BUILD / group
-            make_copy(ROOT, copy, cells, subcircuits, groups[group])
-            cpu[group] = run_signoff(copy, CONFIG, ONE_POINT[0], "out", options.samples)
+            copy_project(ROOT, copy, cells, subcircuits, groups[group])
+            cpu[group] = simulate(copy, CONFIG, ONE_POINT[0], "out", options.samples)
             one_point[group] = measured(copy, "out", *ONE_POINT, options.samples, nominal)
             rows.append((group, "one point", one_point[group]))
             if group == "full":
@@ -375,7 +394,7 @@ def main(arguments=None):
         for group in [] if options.one_point_only else [*CALIBRATED, "full"]:
             began = time.monotonic()
             copy = BUILD / group
-            cpu[group] += run_signoff(copy, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", options.samples)
+            cpu[group] += simulate(copy, CALIBRATED_CONFIG, TRIP_CALIBRATED[0], "out_calibrated", options.samples)
             calibrated[group] = measured(copy, "out_calibrated", *TRIP_CALIBRATED, options.samples,
                                          nominal_calibrated)
             rows.append((group, "calibrated", calibrated[group]))

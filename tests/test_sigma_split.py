@@ -97,6 +97,49 @@ class StatisticsTest(unittest.TestCase):
             sigma_split.difference(calibrated, dict(one_point, seeds=[1, 2, 4]))
 
 
+class CopyTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp())
+        self.root = self.folder / "root"
+        self.copy = self.folder / "copy"
+        (self.root / "circuits").mkdir(parents=True)
+        shutil.copy(CASES / "split_cells.spice", self.root / "circuits" / "pair.spice")
+        for name in ("trip_point.py", "trip.py", "calibration.py", "spice.py"):
+            (self.root / "benches").mkdir(exist_ok=True)
+            shutil.copy(ROOT / "benches" / name, self.root / "benches" / name)
+        self.subcircuits = trip_point.kit_subcircuits(CASES / "split_kit")
+        self.members = {("pair", "xq_0")}
+        shutil.copytree(self.root, self.copy)
+        cell = self.copy / "circuits" / "pair.spice"
+        cell.write_text(trip_point.quiet(cell.read_text(), self.subcircuits,
+                                         lambda owner, name: (owner, name) not in self.members))
+        (self.copy / sigma_split.CALIBRATED_CONFIG).write_text(sigma_split.CALIBRATED_TEXT)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def check(self, members):
+        sigma_split.check_copy(self.root, self.copy, ["pair"], self.subcircuits, members)
+
+    def test_fresh_copy_passes(self):
+        self.check(self.members)
+
+    def test_other_group_fails(self):
+        with self.assertRaises(sigma_split.SplitError):
+            self.check({("pair", "xq_1")})
+
+    def test_changed_bench_fails(self):
+        bench = self.copy / "benches" / "trip_point.py"
+        bench.write_text(bench.read_text().replace("POINT_C = 140.0", "POINT_C = 141.0"))
+        with self.assertRaises(sigma_split.SplitError):
+            self.check(self.members)
+
+    def test_missing_configuration_fails(self):
+        (self.copy / sigma_split.CALIBRATED_CONFIG).unlink()
+        with self.assertRaises(sigma_split.SplitError):
+            self.check(self.members)
+
+
 class LowestTest(unittest.TestCase):
     def test_lowest_in_either_order(self):
         self.assertEqual(sigma_split.lowest([1, 2, 3], [38.0, 31.5, 40.0]), (31.5, 2))
