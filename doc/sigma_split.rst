@@ -82,11 +82,11 @@ The groups
      - yes
    * - rest
      - Every other kit instance. A's dummies, the collector cascodes, the cascode gate diode, the tap follower and its sink, the rest of the replica, the comparator's mux, cascodes, swap switches, bleed, bias and later stages, the start-up, ladder, buffer, level shifters and capacitors.
-     - 290
+     - 291
      - no
    * - full
      - Every kit instance
-     - 1613
+     - 1614
      - yes
 
 The split fails if a name in the table matches no instance, if two groups share an instance, or if a resistor falls in rest. A resistor belongs to resistors unless it is the source resistor of a mirror leg, which stays with its leg.
@@ -98,6 +98,8 @@ Running the split
 
 Results
 -------
+
+The runs were made on the cells as they stood before the replica's node dr got its MIM to vdd and R4's tail segment was shortened by 2 nm. The capacitor does nothing at DC, and the shorter segment moves R4 by less than one part in a million, so neither moves a figure here by a printed digit. ``--tabulate`` now rejects those copies as stale.
 
 The no-mismatch circuit trips at 140.64 C by the one-point figure and at 140.21 C calibrated, with code 15 from the searches s = 15 and w = 16. The mean shift in the table is the mean over the seeds less that nominal.
 
