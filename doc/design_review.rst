@@ -122,7 +122,7 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Trip sigma after calibration was 4.94 C at n4 = n1 = 8.
      - high
      - We split the spread first (doc/sigma_split.rst, make sigma_split). The PTAT mirror legs are 40/20 um PMOS units in the core with 256 kohm of rppd each, MA and MB carry rppd strings, n4 = 48 and n1 = 16. The core pair remains the largest group.
-     - Row trip_sigma, 30 seeds at typical on the extracted core: 1.13 C, 9.3 C before calibration (signoff sim trip --samples 30, seed 6 run again after the uncalibrated edge was allowed past the search window). A second draw (--seed 2) was stopped after six seeds, which give 0.75 C. The split gives 0.86 C for everything outside the comparator, the core pair 0.80 C of it.
+     - Row trip_sigma, 30 seeds at typical on the extracted core: 1.13 C, 9.3 C before calibration (signoff sim trip --samples 30, seed 6 run again after the uncalibrated edge was allowed past the search window). A second draw (--seed 2) was stopped after six seeds, which give 0.75 C. The split gives 0.86 C for everything outside the comparator, the core pair 0.80 C of it, and its calibrated one-point form gives 1.39 C with mismatch everywhere, on the schematic.
    * - C3
      - A trip run was 52 fresh operating points, and at n4 = 48 a run would take near an hour.
      - high
