@@ -1,4 +1,4 @@
-"""The controller's calibration sequence and the trip search, written against a decision callback."""
+"""The controller's calibration sequence, written against a decision callback."""
 
 CODE_CENTRE = 16
 CODE_BITS = 5
@@ -37,23 +37,3 @@ def calibrate(decide):
     swapped = search(decide, swapped=True)
     code, fault = apply_code(straight, swapped)
     return straight, swapped, code, fault
-
-
-def bisect(hot_at, low, high, tolerance):
-    """The temperature where hot_at turns from False to True, by bisection.
-
-    hot_at(low) must be False and hot_at(high) True; anything else is a SearchError.
-    """
-    if not low < high or tolerance <= 0:
-        raise SearchError(f"bad search interval {low} to {high} with tolerance {tolerance}")
-    if hot_at(low):
-        raise SearchError(f"already hot at {low}")
-    if not hot_at(high):
-        raise SearchError(f"still cold at {high}")
-    while high - low > tolerance:
-        middle = 0.5 * (low + high)
-        if hot_at(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)

@@ -12,9 +12,7 @@ import calibration  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-CODE_CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "swap")
-CONTROLS = CODE_CONTROLS + ("cal", "hold")
-SWAP_STEP = 1 << calibration.CODE_BITS
+CONTROLS = ("trim0", "trim1", "trim2", "trim3", "trim4", "swap", "cal", "hold")
 SEARCH_LOW_C = 80.0
 SEARCH_HIGH_C = 175.0
 SEARCH_STEP_C = 5.0
@@ -42,6 +40,15 @@ FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14), (0.5, 
 EDGE_GUESS = {"trip": 140.0, "release": 120.0}
 
 
+def rewired(line, node, new_node):
+    """An instance line with its third port moved from node to new_node."""
+    fields = line.split()
+    if fields[3] != node:
+        raise spice.SpiceError(f"unexpected instance: {line}")
+    fields[3] = new_node
+    return " ".join(fields)
+
+
 def held_top_level(text):
     """The top level with the ladder gate brought out as a port, and the knob before the comparator's A input."""
     lines = []
@@ -53,29 +60,14 @@ def held_top_level(text):
             lines.append("vknob a_knob a dc 0")
             line = ".ends tomtrip_held"
         elif lowered.startswith("xladder "):
-            fields = line.split()
-            if fields[3] != "cmp_b":
-                raise spice.SpiceError(f"unexpected ladder instance: {line}")
-            fields[3] = "ladder_gate"
-            line = " ".join(fields)
+            line = rewired(line, "cmp_b", "ladder_gate")
         elif lowered.startswith("xcomparator "):
-            fields = line.split()
-            if fields[3] != "a":
-                raise spice.SpiceError(f"unexpected comparator instance: {line}")
-            fields[3] = "a_knob"
-            line = " ".join(fields)
+            line = rewired(line, "a", "a_knob")
         lines.append(line)
     for name, node in (("xladder", "ladder_gate"), ("xcomparator", "a_knob")):
         if not any(line.startswith(name + " ") and node in line.split() for line in lines):
             raise spice.SpiceError(f"no {name} instance in the top level")
     return lines
-
-
-def code_source(name, bit, vdd_logic):
-    """A control drive that follows one bit of the code node, so one sweep walks every code."""
-    weight = 1 << bit
-    return (f"b{name} {name}_drive 0 v = {vdd_logic} * (floor((v(code) + 0.5) / {weight})"
-            f" - 2 * floor((v(code) + 0.5) / {2 * weight}))")
 
 
 def bench_deck(environment, held):
@@ -96,13 +88,8 @@ def bench_deck(environment, held):
     lines.append(f"vvdd vdd 0 dc {vdd}")
     lines.append(f"vvdd_logic vdd_logic 0 dc {vdd_logic}")
 
-    # Trim bits and swap from one code node, code + 32 when swapped
-    lines.append("vcode code 0 dc 0")
-    for bit, name in enumerate(CODE_CONTROLS):
-        lines.append(code_source(name, bit, vdd_logic))
-    for name in ("cal", "hold"):
-        lines.append(f"v{name} {name}_drive 0 dc 0")
     for name in CONTROLS:
+        lines.append(f"v{name} {name}_drive 0 dc 0")
         lines.append(f"r{name} {name}_drive {name} 1k")
     lines.append("cotp otp 0 100f")
     lines.append("ccmp_logic cmp_logic 0 5f")
@@ -222,7 +209,9 @@ class TripBench:
         self.session.set_source("vvdd", vdd)
 
     def set_controls(self, code, swap, cal, hold):
-        self.session.set_source("vcode", code + (SWAP_STEP if swap else 0))
+        for bit in range(calibration.CODE_BITS):
+            self.session.set_source(f"vtrim{bit}", self.vdd_logic if code >> bit & 1 else 0)
+        self.session.set_source("vswap", self.vdd_logic if swap else 0)
         self.session.set_source("vcal", self.vdd_logic if cal else 0)
         self.session.set_source("vhold", self.vdd_logic if hold else 0)
 

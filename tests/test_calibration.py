@@ -1,4 +1,4 @@
-"""Known answers for the bench's calibration sequence and trip bisection."""
+"""Known answers for the bench's calibration sequence."""
 
 import sys
 import unittest
@@ -56,24 +56,6 @@ class SearchTest(unittest.TestCase):
         calibration.calibrate(decide)
         self.assertEqual(trials[:5], [(16, False), (8, False), (4, False), (2, False), (1, False)])
         self.assertEqual(trials[5:], [(16, True), (24, True), (28, True), (30, True), (31, True)])
-
-
-class BisectTest(unittest.TestCase):
-    def test_known_edge(self):
-        edge = calibration.bisect(lambda temperature: temperature >= 141.37, 60.0, 220.0, 0.01)
-        self.assertAlmostEqual(edge, 141.37, delta=0.01)
-
-    def test_swapped_sense_fails(self):
-        with self.assertRaises(calibration.SearchError):
-            calibration.bisect(lambda temperature: temperature < 141.0, 60.0, 220.0, 0.01)
-
-    def test_no_edge_in_range_fails(self):
-        with self.assertRaises(calibration.SearchError):
-            calibration.bisect(lambda temperature: False, 60.0, 220.0, 0.01)
-
-    def test_bad_interval_fails(self):
-        with self.assertRaises(calibration.SearchError):
-            calibration.bisect(lambda temperature: True, 220.0, 60.0, 0.01)
 
 
 if __name__ == "__main__":

@@ -179,7 +179,10 @@ class InputTest(unittest.TestCase):
         self.assertIn("no layout", text)
 
     def test_garbled_layout_fails(self):
-        status, text = self.quiet_main([str(CASES / "rules_garbled.gds")])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "garbled.gds"
+            path.write_text("HEADER 600\nthis file is text, written to stand for a broken layout\n")
+            status, text = self.quiet_main([str(path)])
         self.assertEqual(status, 2)
         self.assertIn("not a readable layout", text)
 

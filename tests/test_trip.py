@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import aborted_flip, check_slope, code_source, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
+from trip import aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -145,15 +145,6 @@ class DeckReltolTest(unittest.TestCase):
         self.assertEqual(deck_reltol(".option seed=1 method=gear reltol=1e-4\n"), 1e-4)
         self.assertEqual(deck_reltol(".option reltol=2e-3\n.option RELTOL = 5e-5\n"), 5e-5)
         self.assertEqual(deck_reltol("* no options\n"), 1e-3)
-
-
-class CodeSourceTest(unittest.TestCase):
-    def test_bits_of_a_code(self):
-        # Code 21 is 10101: bits 0, 2 and 4 high, and 53 is 21 swapped
-        for code, bit, high in ((21, 0, True), (21, 1, False), (21, 2, True), (21, 4, True), (53, 5, True), (21, 5, False)):
-            expression = code_source("trim", bit, 1.2).split("v = ", 1)[1]
-            value = eval(expression.replace("v(code)", str(code)).replace("floor", "math.floor"), {"math": __import__("math")})
-            self.assertAlmostEqual(value, 1.2 if high else 0.0, places=9)
 
 
 if __name__ == "__main__":
