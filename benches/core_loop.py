@@ -10,10 +10,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import phase_margin  # noqa: E402
+import spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 TEMPLATES = {"core": BENCHES / "core_loop.sp.in", "replica": BENCHES / "replica_loop.sp.in"}
-OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # The operating point must be the running state, not the zero-current one
 TAP_MINIMUM_V = 0.9
@@ -28,17 +28,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def spiceinit():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI_MODELS:
-        path = folder / name
-        if not path.exists():
-            raise BenchError(f"kit model {path} is missing")
-        lines.append(f"osdi {path}")
-    return "\n".join(lines) + "\n"
 
 
 def printed(log, name):
@@ -88,7 +77,7 @@ def probed_ptat(netlist_text, follower, node):
 def run(loop):
     folder = Path(environment("SIGNOFF_DIR"))
     deck = TEMPLATES[loop].read_text()
-    netlist = environment("SIGNOFF_NETLIST")
+    netlist = str(spice.lumped_netlist({name: environment(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}))
     replacements = [
         ("@HEADER@", environment("SIGNOFF_HEADER")),
         ("@NETLIST@", netlist),
@@ -99,7 +88,7 @@ def run(loop):
     for key, value in replacements:
         deck = deck.replace(key, value)
     (folder / "core_loop.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     result_path = folder / "loop_gain.txt"
     if result_path.exists():
         result_path.unlink()
@@ -132,7 +121,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         run("replica" if options.replica else "core")
-    except (BenchError, phase_margin.LoopGainError, OSError) as failure:
+    except (BenchError, spice.SpiceError, phase_margin.LoopGainError, OSError) as failure:
         print(f"core_loop: {failure}", file=sys.stderr)
         return 1
     return 0

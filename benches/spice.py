@@ -3,16 +3,88 @@
 import ctypes
 import ctypes.util
 import os
+import re
 from pathlib import Path
 
 LIBRARY_CANDIDATES = ("/usr/local/lib/libngspice.so", "/usr/lib/x86_64-linux-gnu/libngspice.so.0")
 GMIN_DEFAULT = 1e-12
 RETRIES = ((0.0, GMIN_DEFAULT), (0.0, 1e-13), (1e-3, 1e-14), (-1e-3, 1e-13))
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+MISMATCH_LIBRARY = re.compile(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
+HBT = "npn13g2"
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def draws_mismatch(header_text):
+    """Whether the sign-off's header loads the kit's mismatch libraries."""
+    if ".lib" not in header_text.lower():
+        raise SpiceError("header loads no model library")
+    return bool(MISMATCH_LIBRARY.search(header_text))
+
+
+def lumped(text, mismatch):
+    """The netlist with identical parallel instances as one instance of multiplicity m.
+
+    The drawn arrays are a thousand units on seven sets of nets. ngspice adds gmin to every
+    junction and the shunt to every node, so the units also carry a thousand times the simulator's
+    own leakage, and they make every operating point five times slower. One instance with m = N is
+    the same circuit without that. With mismatch every unit draws its own area, so then only HBTs
+    with base tied to emitter are lumped. They carry leakage alone, and one draw for a lump spreads
+    that leakage more than independent units would.
+    """
+    lines = text.splitlines()
+    kept = []
+    lumps = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        continued = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
+        if not fields or fields[0][0] not in "xX" or continued:
+            kept.append(line)
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        parameters = [field for field in fields[1:] if "=" in field]
+        if len(nodes) < 2:
+            raise SpiceError(f"instance without nodes: {line}")
+        multiplicity = 1.0
+        others = []
+        for parameter in parameters:
+            key, value = parameter.split("=", 1)
+            if key.lower() == "m":
+                multiplicity = float(value)
+            else:
+                others.append(parameter)
+        switched_off = nodes[-1].lower() == HBT and len(nodes) == 5 and nodes[1] == nodes[2]
+        if mismatch and not switched_off:
+            kept.append(line)
+            continue
+        key = (tuple(nodes), tuple(others))
+        if key in lumps:
+            lumps[key][1] += multiplicity
+            continue
+        lumps[key] = [fields[0], multiplicity, nodes, others]
+        kept.append(lumps[key])
+    written = []
+    for item in kept:
+        if isinstance(item, list):
+            name, multiplicity, nodes, others = item
+            suffix = [f"m={multiplicity:g}"] if multiplicity != 1 else []
+            item = " ".join([name] + nodes + others + suffix)
+        written.append(item)
+    return "\n".join(written) + "\n"
+
+
+def lumped_netlist(environment):
+    """The run's netlist, lumped, written into the run folder."""
+    header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    source = Path(environment["SIGNOFF_NETLIST"])
+    target = Path(environment.get("SIGNOFF_DIR", ".")) / "lumped.spice"
+    if source.resolve() == target.resolve():
+        raise SpiceError(f"{source} is already the lumped netlist")
+    target.write_text(lumped(source.read_text(), draws_mismatch(header)))
+    return target
 
 
 class _VectorInfo(ctypes.Structure):
@@ -49,6 +121,12 @@ def kit_osdi_paths():
         if not path.exists():
             raise SpiceError(f"kit model {path} is missing")
     return paths
+
+
+def spiceinit():
+    """A .spiceinit for batch runs: one thread and the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in kit_osdi_paths()]
+    return "\n".join(lines) + "\n"
 
 
 class Session:

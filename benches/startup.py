@@ -175,6 +175,7 @@ def main(arguments=None):
     environment = dict(os.environ)
     folder = Path(environment.get("SIGNOFF_DIR", "."))
     try:
+        environment["SIGNOFF_NETLIST"] = str(spice.lumped_netlist(environment))
         temperature = options.temperature if options.temperature is not None else float(environment["SIGNOFF_TEMP"])
         logic = float(environment["SIGNOFF_VDD_LOGIC"])
 
@@ -188,7 +189,7 @@ def main(arguments=None):
         (folder / ".spiceinit").write_text(kit_init.read_text())
         output = run_power_up(environment, temperature, vvp, folder)
         figures, wrong = judge(read_figures(output), temperature, logic, reference_code)
-    except (spice.SpiceError, calibration.SearchError, subprocess.CalledProcessError, KeyError, ValueError) as error:
+    except (spice.SpiceError, calibration.SearchError, subprocess.CalledProcessError, KeyError, ValueError, OSError) as error:
         print(f"power-up bench failed: {error}", file=sys.stderr)
         return 1
     for reason in wrong:

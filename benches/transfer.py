@@ -17,8 +17,10 @@ UP_SEGMENTS = ((-40.0, 100.0, 5.0), (100.0, 150.0, 2.0), (150.0, 175.0, 5.0))
 DOWN_SEGMENTS = ((175.0, 150.0, -5.0), (150.0, 100.0, -2.0), (100.0, -40.0, -5.0))
 
 # Above the window the core collapses from collector leakage and OTP falls back. We look for that
-# fold-back up to 260 C, where it has always happened, and print where it starts.
-FOLDBACK_SEGMENT = (175.0, 260.0, 5.0)
+# fold-back up to 260 C, where it has always happened, and print where it starts. Each point is a
+# fresh operating point, and the walk stops at the first cold one: in the collapse itself no
+# stepping converges at some points, as at 195 C at slow_cold.
+FOLDBACK_WALK = (175.0, 260.0, 5.0)
 
 # Windows from the specification's limits: trip 140 C within 8 C, hysteresis 20 C within 4 C
 TRIP_WINDOW_C = (132.0, 148.0)
@@ -73,6 +75,20 @@ def segment(bench, start, stop, step):
     return temperatures, [level > 0.5 * bench.vdd_logic for level in levels]
 
 
+def walk_to_foldback(bench, start, stop, step):
+    """Temperatures and OTP states from fresh operating points, up to the first that reads cold."""
+    temperatures, states = [], []
+    for index in range(round((stop - start) / step) + 1):
+        temperature = start + index * step
+        bench.session.operating_point(temperature)
+        hot = bench.session.voltage("otp") > 0.5 * bench.vdd_logic
+        temperatures.append(temperature)
+        states.append(hot)
+        if not hot:
+            break
+    return temperatures, states
+
+
 def sweep(bench, segments):
     """Segments joined, each after the first without its repeated starting point."""
     temperatures, states = [], []
@@ -94,17 +110,19 @@ def write_sweeps(path, up, down):
 
 def main():
     try:
-        bench = TripBench(dict(os.environ), held=False)
+        environment = dict(os.environ)
+        environment["SIGNOFF_NETLIST"] = str(spice.lumped_netlist(environment))
+        bench = TripBench(environment, held=False)
         straight, swapped, code, fault = bench.calibrate()
         bench.set_controls(code, swap=False, cal=False, hold=False)
         up = sweep(bench, UP_SEGMENTS)
         down = sweep(bench, DOWN_SEGMENTS)
-        hot = segment(bench, *FOLDBACK_SEGMENT)
+        hot = walk_to_foldback(bench, *FOLDBACK_WALK)
         write_sweeps(Path(os.environ.get("SIGNOFF_DIR", ".")) / "transfer.csv", up, down)
         wrong_up = wrong_states(*up, TRIP_WINDOW_C, rising=True)
         wrong_down = wrong_states(*down, RELEASE_WINDOW_C, rising=False)
         fold = foldback(up[0] + hot[0][1:], up[1] + hot[1][1:], TRIP_WINDOW_C[1])
-    except (spice.SpiceError, calibration.SearchError, ValueError, KeyError) as error:
+    except (spice.SpiceError, calibration.SearchError, ValueError, KeyError, OSError) as error:
         print(f"transfer bench failed: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")

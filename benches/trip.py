@@ -286,6 +286,23 @@ class TripBench:
                 self.session.command(f"option gmin={spice.GMIN_DEFAULT}")
         raise failure
 
+    def bracket(self):
+        """Midpoint of the 5 C step where the comparator turns hot, from a temperature sweep with the knob at zero."""
+        self.session.set_source("v.xdut.vknob", 0)
+        self.run(f"dc temp {SEARCH_LOW_C} {SEARCH_HIGH_C} {SEARCH_STEP_C}")
+        levels = self.session.vector("cmp_logic")
+        temperatures = [SEARCH_LOW_C + index * SEARCH_STEP_C for index in range(len(levels))]
+        first_stage = self.session.vector("xdut.xcomparator.d1")
+        mirror = self.session.vector("xdut.g")
+        self.last_sweep = (temperatures, [d1 - g for d1, g in zip(first_stage, mirror)])
+        hot = [level > 0.5 * self.vdd_logic for level in levels]
+        if hot[0]:
+            raise calibration.SearchError(f"already hot at {SEARCH_LOW_C}")
+        for index in range(1, len(hot)):
+            if hot[index]:
+                return 0.5 * (temperatures[index - 1] + temperatures[index])
+        raise calibration.SearchError(f"still cold at {SEARCH_HIGH_C}")
+
     def beyond_window(self):
         """Flip temperature past the search window, projected from the first stage's output.
 
@@ -370,6 +387,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     environment = dict(os.environ)
     try:
+        environment["SIGNOFF_NETLIST"] = str(spice.lumped_netlist(environment))
         bench = TripBench(environment)
         if options.supply_shift:
             trips = {}
@@ -384,7 +402,7 @@ def main(arguments=None):
         else:
             report(measure(bench))
         print(f"sweeps {bench.sweeps}")
-    except (spice.SpiceError, calibration.SearchError, KeyError, ValueError) as error:
+    except (spice.SpiceError, calibration.SearchError, KeyError, ValueError, OSError) as error:
         print(f"trip bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -113,8 +113,20 @@ Final arrays, corners and the drawn core
      - A point that failed came back from the fallback in another state, and the sweep went on from there.
      - A failed or inconsistent knob sweep is run again a quarter or half kelvin away with another gmin, up to five paths.
    * - At slow_cold, 3.0 V, the release edge still failed on all five paths, and the run ran out of its 30 minutes.
-     - Not found. Each path's knob sweeps near 122 C either read cold again after the flip or gave a pair of flips with no comparator's slope. Trip and release at the other corners and supplies, and the trip at this one from the supply_shift bench, are fine.
-     - None yet. The trip, trip_stretch and hysteresis rows stand in signoff/pending with their best figures.
-   * - The settle bench's balance search still failed at fast_hot on the extracted core in the whole CI run.
-     - A point of a sweep near the comparator's balance did not converge, and the fallback's transient operating point failed there.
-     - None yet. The row comparator_decision stands in signoff/pending with 3.56 us at typical and 17.2 us at slow_cold.
+     - The drawn arrays are 1,216 npn13G2 units on seven sets of nets, about 13,800 equations. ngspice adds gmin to each junction and the shunt to each node, so Newton worked on thousands of nearly idle nodes. The same runs pass once the units are lumped, so we take the unit count as the cause. We did not trace which point failed.
+     - The benches lump identical parallel units into one instance with m = N (benches/spice.py), the same circuit without the simulator's per-unit leakage. The run then passes in under a minute. With mismatch only the units with base tied to emitter are lumped, since each active unit draws its own area.
+   * - The settle bench's balance search still failed at fast_hot on the extracted core in the whole CI run, and the trip bench ran out of its 30 minutes at fast_hot, 3.0 V.
+     - A point of a sweep near the comparator's balance did not converge, and the fallback's transient operating point failed there, on the same 13,800 equations.
+     - The settle, core_startup and core_leakage decks run through benches/lumped_deck.py on the lumped netlist. settle gives 1.40 us at fast_hot in 14 s.
+   * - With the unit count lumped, the trip at typical read 140.00 C against 140.38 C on the full netlist.
+     - ngspice's gmin of 1 pS sits across three junctions of each unit, 3,648 in all, and leaks about 0.7 nA into node A, whose resistance is about a megohm. At a gmin of 1 fS the two netlists agree within 0.12 mV at node A.
+     - None needed. The lumped netlist is the nearer one, and the figures in the documents come from it.
+   * - Three of the 30 trip_sigma seeds stopped the trip bench with an AttributeError in the whole CI run.
+     - Their offset puts the uncalibrated edge more than 10 C from the calibrated one, past the knob's reach, and the bench then calls its temperature bracket, which had been deleted with the bisection it once served.
+     - The bracket is back, with tests that drive the edge search through it on a fake session.
+   * - One power_up_mismatch seed stopped with a timestep too small at 1.12 ms, on an npn13G2 unit of the full netlist.
+     - Not traced on the full netlist.
+     - The lumped netlist mends it. The seed comes up with code 15 and no wrong result, in 155 s.
+   * - On the lumped netlist the transfer bench's fold-back sweep failed at 195 C at slow_cold.
+     - OTP had fallen back by 190 C. At 195 C the core is collapsing and no stepping converges there, whether from a sweep or from a fresh operating point.
+     - The fold-back is found by fresh operating points 5 C apart from 175 C, stopping at the first that reads cold.

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from transfer import RELEASE_WINDOW_C, TRIP_WINDOW_C, first_edge, foldback, wrong_states  # noqa: E402
+from transfer import RELEASE_WINDOW_C, TRIP_WINDOW_C, first_edge, foldback, walk_to_foldback, wrong_states  # noqa: E402
 
 
 def rising(edge):
@@ -65,6 +65,48 @@ class FirstEdgeTest(unittest.TestCase):
     def test_no_edge(self):
         temperatures, _ = rising(140.0)
         self.assertIsNone(first_edge(temperatures, [False] * 401))
+
+
+class FoldbackSession:
+    """OTP high up to a fold-back temperature, and no operating point past a failing one."""
+
+    def __init__(self, fold, failing):
+        self.fold = fold
+        self.failing = failing
+        self.temperatures = []
+
+    def operating_point(self, temperature):
+        if temperature >= self.failing:
+            raise RuntimeError(f"no operating point at {temperature}")
+        self.temperatures.append(temperature)
+
+    def voltage(self, node):
+        return 1.2 if self.temperatures[-1] < self.fold else 0.0
+
+
+class FoldbackBench:
+    vdd_logic = 1.2
+
+    def __init__(self, fold, failing=1000.0):
+        self.session = FoldbackSession(fold, failing)
+
+
+class WalkToFoldbackTest(unittest.TestCase):
+    def test_stops_at_the_first_cold_point(self):
+        bench = FoldbackBench(fold=188.0, failing=195.0)
+        temperatures, states = walk_to_foldback(bench, 175.0, 260.0, 5.0)
+        self.assertEqual(temperatures, [175.0, 180.0, 185.0, 190.0])
+        self.assertEqual(states, [True, True, True, False])
+        self.assertEqual(foldback(temperatures, states, TRIP_WINDOW_C[1]), 187.5)
+
+    def test_no_foldback_walks_to_the_end(self):
+        temperatures, states = walk_to_foldback(FoldbackBench(fold=300.0), 175.0, 260.0, 5.0)
+        self.assertEqual(len(temperatures), 18)
+        self.assertTrue(all(states))
+
+    def test_failing_point_before_the_foldback_fails(self):
+        with self.assertRaises(RuntimeError):
+            walk_to_foldback(FoldbackBench(fold=200.0, failing=195.0), 175.0, 260.0, 5.0)
 
 
 if __name__ == "__main__":

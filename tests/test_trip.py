@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
+from trip import TripBench, aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -145,6 +145,72 @@ class DeckReltolTest(unittest.TestCase):
         self.assertEqual(deck_reltol(".option seed=1 method=gear reltol=1e-4\n"), 1e-4)
         self.assertEqual(deck_reltol(".option reltol=2e-3\n.option RELTOL = 5e-5\n"), 5e-5)
         self.assertEqual(deck_reltol("* no options\n"), 1e-3)
+
+
+class FakeSession:
+    """Vectors of one temperature sweep, and the sources the bench sets."""
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.sources = {}
+
+    def set_source(self, name, value):
+        self.sources[name] = value
+
+    def command(self, text):
+        pass
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def fake_bench(vectors, flips):
+    """A trip bench on a fake session whose knob sweeps give flips in turn."""
+    bench = TripBench.__new__(TripBench)
+    bench.session = FakeSession(vectors)
+    bench.vdd_logic = 1.2
+    bench.sweeps = 0
+    bench.last_sweep = ([], [])
+    bench.projected = False
+    bench.set_controls = lambda *arguments, **keywords: None
+    bench.set_ladder = lambda closed: None
+    remaining = list(flips)
+    bench.flips_retried = lambda cool, warm: (cool, warm) + remaining.pop(0)
+    return bench
+
+
+class BracketTest(unittest.TestCase):
+    TEMPERATURES = [80.0 + 5.0 * index for index in range(20)]
+
+    def sweep(self, hot_from, margins=None):
+        levels = [1.2 if index >= hot_from else 0.0 for index in range(20)]
+        margins = margins or [0.1 - 0.005 * index for index in range(20)]
+        return {"cmp_logic": levels, "xdut.xcomparator.d1": [2.0 + margin for margin in margins], "xdut.g": [2.0] * 20}
+
+    def test_midpoint_of_the_step_that_turns_hot(self):
+        bench = fake_bench(self.sweep(13), [])
+        self.assertEqual(bench.bracket(), 142.5)
+        self.assertEqual(bench.session.sources["v.xdut.vknob"], 0)
+        self.assertAlmostEqual(bench.last_sweep[1][0], 0.1, places=9)
+
+    def test_hot_at_the_start_or_cold_to_the_end_fails(self):
+        with self.assertRaises(calibration.SearchError):
+            fake_bench(self.sweep(0), []).bracket()
+        with self.assertRaisesRegex(calibration.SearchError, "still cold"):
+            fake_bench(self.sweep(20), []).bracket()
+
+    def test_edge_out_of_knob_range_brackets_first(self):
+        out_of_range = (float("inf"), float("inf"))
+        bench = fake_bench(self.sweep(13), [out_of_range, (0.00275, -0.00275)])
+        self.assertAlmostEqual(bench.edge(15, True, 120.0), 142.5, places=9)
+
+    def test_edge_beyond_the_window_is_projected(self):
+        margins = [0.2 - 0.01 * index for index in range(20)]
+        bench = fake_bench(self.sweep(20, margins), [(float("inf"), float("inf"))])
+        self.assertAlmostEqual(bench.edge(16, True, 140.0, extrapolate=True), 180.0, places=6)
+        self.assertTrue(bench.projected)
+        with self.assertRaises(calibration.SearchError):
+            fake_bench(self.sweep(20, margins), [(float("inf"), float("inf"))]).edge(16, True, 140.0)
 
 
 if __name__ == "__main__":
