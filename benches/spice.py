@@ -32,8 +32,9 @@ def lumped(text, mismatch):
     junction and the shunt to every node, so the units also carry a thousand times the simulator's
     own leakage, and they make every operating point five times slower. One instance with m = N is
     the same circuit without that. With mismatch every unit draws its own area, so then only HBTs
-    with base tied to emitter are lumped. They carry leakage alone, and one draw for a lump spreads
-    that leakage more than independent units would.
+    with base tied to emitter are lumped, with mm_ok=0. They carry leakage alone. One draw for a
+    lump of 336 would spread its leakage like 34 junctions, against about 2 for independent units,
+    so the lump keeps its mean leakage and leaves that small spread out.
     """
     lines = text.splitlines()
     kept = []
@@ -60,6 +61,8 @@ def lumped(text, mismatch):
         if mismatch and not switched_off:
             kept.append(line)
             continue
+        if mismatch and not any(parameter.lower().startswith("mm_ok=") for parameter in others):
+            others.append("mm_ok=0")
         key = (tuple(nodes), tuple(others))
         if key in lumps:
             lumps[key][1] += multiplicity

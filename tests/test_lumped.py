@@ -42,15 +42,16 @@ class LumpedTest(unittest.TestCase):
 
     def test_with_mismatch_only_units_switched_off(self):
         lines = spice.lumped(NETLIST, mismatch=True).splitlines()
-        self.assertIn("X2 a vss vss vss npn13g2 nx=1 selft=0 m=3", lines)
+        self.assertIn("X2 a vss vss vss npn13g2 nx=1 selft=0 mm_ok=0 m=3", lines)
         self.assertIn("X1 c4 tap e3 vss npn13g2 nx=1 selft=0", lines)
         self.assertIn("X3 c4 tap e3 vss npn13g2 nx=1 selft=0", lines)
         self.assertIn("X8 a vss vss rhigh l=69.6u w=3u b=0", lines)
         self.assertEqual(sum(line.startswith("X") for line in lines), 7)
 
     def test_lumping_twice_changes_nothing(self):
-        once = spice.lumped(NETLIST, mismatch=False)
-        self.assertEqual(spice.lumped(once, mismatch=False), once)
+        for mismatch in (False, True):
+            once = spice.lumped(NETLIST, mismatch)
+            self.assertEqual(spice.lumped(once, mismatch), once)
 
     def test_continued_line_is_left_alone(self):
         text = "X1 a b c d npn13g2\n+ nx=1\nX2 a b c d npn13g2\n+ nx=1\n"
