@@ -91,10 +91,6 @@ bswapped swapped 0 v = (16*v(w4_c) + 8*v(w3_c) + 4*v(w2_c) + 2*v(w1_c) + v(w0_c)
 * A 1 Tohm shunt on every node eases convergence in the ramp. It adds about 3 pA to the supply current.
 .option rshunt=1e12
 
-* KLU takes a quarter off the transient. The run starts from a dead circuit at zero supply, so its
-* first point needs none of the operating-point stepping that KLU fails at.
-.option klu
-
 .control
 set num_threads=1
 option temp={temperature}

@@ -39,6 +39,16 @@ FLIP_RETRIES = ((0.0, spice.GMIN_DEFAULT), (0.25, 1e-13), (-0.25, 1e-14), (0.5, 
 # projected from the first stage's output at the window's hot end (TripBench.beyond_window).
 EDGE_GUESS = {"trip": 140.0, "release": 120.0}
 
+# The trip moves about 1.7 C a code at typical. This only places the first knob sweeps of the
+# uncalibrated edge, inside the search window.
+TRIM_STEP_GUESS_C = 1.7
+
+
+def uncalibrated_guess(trip, code):
+    """Where the trip at the centre code should lie, from the trip at the applied code."""
+    guess = trip + (calibration.CODE_CENTRE - code) * TRIM_STEP_GUESS_C
+    return min(max(guess, SEARCH_LOW_C + EDGE_SPAN_C), SEARCH_HIGH_C - EDGE_SPAN_C)
+
 
 def rewired(line, node, new_node):
     """An instance line with its third port moved from node to new_node."""
@@ -346,7 +356,7 @@ def measure(bench):
     straight, swapped, code, fault = bench.calibrate()
     trip = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
     release = bench.edge(code, ladder_closed=False, guess=EDGE_GUESS["release"])
-    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=trip, extrapolate=True)
+    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=uncalibrated_guess(trip, code), extrapolate=True)
     return {
         "trip_c": trip,
         "release_c": release,

@@ -1267,7 +1267,7 @@ The runs above were made on the schematic of commit 02ed415. Each miss is mended
    * - core_loop gave no phase margin at the 160 C corners and at sf_cold
      - Mended in the bench. The probe now breaks the loop at the tap follower's source alone, so the sink and the vcas leg's return lie beyond it. fast_hot then reads 101.4 deg at 700 kHz on the extracted core. Row core_phase_margin at every sign-off corner.
    * - settle gave no value at five crossings
-     - Mended in the bench. The balance search is two sweeps a code, each starting at least 8 mV from the balance, with KLU and a 1 Tohm shunt on every node. Row comparator_decision at every sign-off corner.
+     - Mended in the bench. The balance search is two sweeps a code, each starting at least 8 mV from the balance, with KLU and a 1 Tohm shunt on every node. On the extracted core fast_hot still failed until the benches lumped the drawn arrays' identical parallel units (doc/failures.rst). Row comparator_decision at every sign-off corner.
    * - The power-up run stopped at ss_cold_3v6
      - Mended in the circuit. A 5 um by 5 um MIM from vdd to node dr of the PTAT cell (xcdr). The crossing is kept in the design configuration and run again after the change.
    * - Trip 149.5 C at res_bcs_hbt_wcs_3v0_hot, over the trip row's 148 C, and one wrong state in its transfer sweep

@@ -118,6 +118,12 @@ Final arrays, corners and the drawn core
    * - The settle bench's balance search still failed at fast_hot on the extracted core in the whole CI run, and the trip bench ran out of its 30 minutes at fast_hot, 3.0 V.
      - A point of a sweep near the comparator's balance did not converge, and the fallback's transient operating point failed there, on the same 13,800 equations.
      - The settle, core_startup and core_leakage decks run through benches/lumped_deck.py on the lumped netlist. settle gives 1.40 us at fast_hot in 14 s.
+   * - With mismatch, 5 of the first 22 trip_sigma seeds failed the slope check, their flip moving 0.6 to 0.9 mV/K near 148 C.
+     - The switched-off units were lumped with their draw, so a lump of 336 units on Q4's collector took one area draw of 10 %, as much leakage spread as 34 junctions, against the 40-junction imbalance that core_leakage allows at 160 C. The core then neared its fold-back within the trip window.
+     - The lumps take mm_ok=0, so they keep their mean leakage. Independent units would spread it like about 2 junctions, which we leave out. Lumping changes the order of the draws, so each seed is now another sample than on the full netlist.
+   * - On the lumped netlist the power-up run at typical stopped 4.4 us into the supply ramp with a timestep too small, at the lump of 192 units on node A.
+     - Not traced. The same deck with Sparse in place of KLU runs to its end in 79 s.
+     - The power-up bench uses Sparse. KLU had only saved time on the full netlist.
    * - With the unit count lumped, the trip at typical read 140.00 C against 140.38 C on the full netlist.
      - ngspice's gmin of 1 pS sits across three junctions of each unit, 3,648 in all, and leaks about 0.7 nA into node A, whose resistance is about a megohm. At a gmin of 1 fS the two netlists agree within 0.12 mV at node A.
      - None needed. The lumped netlist is the nearer one, and the figures in the documents come from it.

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import TripBench, aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge  # noqa: E402
+from trip import TripBench, aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge, uncalibrated_guess  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -145,6 +145,17 @@ class DeckReltolTest(unittest.TestCase):
         self.assertEqual(deck_reltol(".option seed=1 method=gear reltol=1e-4\n"), 1e-4)
         self.assertEqual(deck_reltol(".option reltol=2e-3\n.option RELTOL = 5e-5\n"), 5e-5)
         self.assertEqual(deck_reltol("* no options\n"), 1e-3)
+
+
+class UncalibratedGuessTest(unittest.TestCase):
+    def test_a_step_a_code_towards_the_centre(self):
+        self.assertAlmostEqual(uncalibrated_guess(141.0, 19), 141.0 - 3 * 1.7, places=9)
+        self.assertAlmostEqual(uncalibrated_guess(140.0, 10), 140.0 + 6 * 1.7, places=9)
+        self.assertEqual(uncalibrated_guess(140.0, 16), 140.0)
+
+    def test_kept_inside_the_window(self):
+        self.assertEqual(uncalibrated_guess(150.0, 0), 173.0)
+        self.assertEqual(uncalibrated_guess(100.0, 31), 82.0)
 
 
 class FakeSession:
