@@ -39,8 +39,11 @@ def lumped(text, mismatch):
     lines = text.splitlines()
     kept = []
     lumps = {}
+    subcircuit = None
     for index, line in enumerate(lines):
         fields = line.split()
+        if fields and fields[0].lower() in (".subckt", ".ends"):
+            subcircuit = fields[1] if fields[0].lower() == ".subckt" and len(fields) > 1 else None
         continued = index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+")
         if not fields or fields[0][0] not in "xX" or continued:
             kept.append(line)
@@ -63,7 +66,7 @@ def lumped(text, mismatch):
             continue
         if mismatch and not any(parameter.lower().startswith("mm_ok=") for parameter in others):
             others.append("mm_ok=0")
-        key = (tuple(nodes), tuple(others))
+        key = (subcircuit, tuple(nodes), tuple(others))
         if key in lumps:
             lumps[key][1] += multiplicity
             continue

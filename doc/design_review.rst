@@ -122,12 +122,12 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Trip sigma after calibration was 4.94 C at n4 = n1 = 8.
      - high
      - We split the spread first (doc/sigma_split.rst, make sigma_split). The PTAT mirror legs are 40/20 um PMOS units in the core with 256 kohm of rppd each, MA and MB carry rppd strings, n4 = 48 and n1 = 16. The core pair remains the largest group.
-     - Row trip_sigma, 30 seeds at typical on the extracted core: 1.13 C, 9.3 C before calibration (signoff sim trip --samples 30, seed 6 run again after the uncalibrated edge was allowed past the search window). A second draw (--seed 2) was stopped after six seeds, which give 0.75 C. The split gives 0.86 C for everything outside the comparator, the core pair 0.80 C of it, and its calibrated one-point form gives 1.39 C with mismatch everywhere, on the schematic.
+     - Row trip_sigma, 30 seeds at typical on the extracted core, benches lumped: 1.03 C, mean 140.20 C, 138.23 to 142.91 C, and 6.34 C before calibration (CI run of b07c4e5). A second draw of 30 (signoff sim trip --samples 30 --seed 2) gives 1.18 C, mean 139.91 C, 138.29 to 142.57 C, and 7.01 C before calibration. Codes reach 7 and 24 in the two draws, with no cal_fault. On the full netlist seeds 1 to 30 gave 1.13 C, and lumping changes the order of the draws, so those were other samples. The split gives 0.86 C for everything outside the comparator, the core pair 0.80 C of it, and its calibrated one-point form gives 1.39 C with mismatch everywhere, on the schematic.
    * - C3
      - A trip run was 52 fresh operating points, and at n4 = 48 a run would take near an hour.
      - high
-     - Trip and release come from a knob in series with the comparator's A input, swept at two temperatures around each edge in one nested dc sweep. Calibration decisions stay fresh operating points, because every code change flips a level shifter's latch. The held bench uses KLU.
-     - One trip run at typical, 3.3 V: 14.4 minutes by bisection and 3.2 minutes by the knob on the schematic, on a loaded machine. On the extracted core one fresh operating point takes about 8 s (1,300 Newton iterations of 13,800 equations) and a trip run about 4 to 5 minutes of CPU. CI time in the README.
+     - Trip and release come from a knob in series with the comparator's A input, swept at two temperatures around each edge. Calibration decisions stay fresh operating points, because every code change flips a level shifter's latch. The benches lump the extracted core's identical parallel units into one instance with m = N, and under mismatch only the switched-off units, with mm_ok=0 (benches/spice.py).
+     - One trip run at typical, 3.3 V: 14.4 minutes by bisection and 3.2 minutes by the knob on the schematic, on a loaded machine. On the extracted core, three runs at a time on 8 cores, a fresh operating point of the held bench took 12 s on the full netlist of 13,800 equations and 2.7 s lumped, and a trip run 215 s against 44 s. A run with mismatch takes 117 to 157 s. CI time in the README.
    * - C4
      - Above about 205 C the core collapsed from collector leakage and OTP fell back low. At n4 = 48 the collapse was expected near 175 to 180 C.
      - high
@@ -152,17 +152,17 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Supply current rose to 13.1 uA at ff, 3.6 V, 160 C.
      - medium
      - Trim reference and comparator bias at I/4, the cascode gate diode at I/8 and the ladder at I/2.
-     - Row supply_current_corners (stretch, every corner). After calibration the whole circuit draws 3.75 uA at typical, 1.87 uA at slow_cold and 13.74 uA at fast_hot (startup bench, extracted core), so fast_hot misses the stretch row. The hot current is the PTAT current itself, and cutting it means a larger R3 at the same ratios.
+     - Row supply_current_corners (stretch, every corner). After calibration the whole circuit draws 3.74 uA at typical, 1.86 uA at slow_cold and 13.73 uA at fast_hot (startup bench, extracted core, CI run of b07c4e5), so fast_hot misses the stretch row. The hot current is the PTAT current itself, and cutting it means a larger R3 at the same ratios.
    * - C9
      - A trim found at any power-up temperature was claimed to hold at 140 C, tested without mismatch only.
      - medium
-     - None so far.
-     - make cal_temperature: seeds 1 to 10 calibrated at -40 C and at 160 C against 27 C, two stretch rows in benches/design.toml. Not run yet: a run is about 55 minutes of CPU.
+     - None so far. The claim holds within one code at -40 C, and within one code at 160 C for nine seeds of ten.
+     - make cal_temperature (signoff sim benches/design.toml cal_temperature --samples 10, extracted core, lumped benches): seeds 1 to 10 calibrated at -40 C and at 160 C against 27 C. At -40 C two seeds come up a code lower and the trip moves -1.41 to 0 C, within the stretch row cal_temperature_cold. At 160 C four seeds come up a code higher (+1.41 to +1.81 C) and seed 3 two codes lower (-3.14 C), so the stretch row cal_temperature_hot is missed by that seed.
    * - O1
      - Each search ends on the code below its balance, so the applied code sat half a step low on average.
      - medium
      - A quarter-unit finger into the mirror diode while cal is high moves the straight balance up and the swapped one down by a quarter step, so 16 + (s - w)/2 centres on the pair's offset.
-     - Row trip_sigma and the mean trip of its 30 seeds: 140.68 C against 140.38 C without mismatch, 0.30 C apart with a standard error of 0.21 C. Before the fix the bias was about 0.9 C at n1 = 8.
+     - Row trip_sigma and the mean trip of its 30 seeds: 140.20 C against 140.00 C without mismatch, 0.20 C apart with a standard error of 0.19 C (CI run of the lumped benches). On the full netlist it was 140.68 C against 140.38 C. Before the fix the bias was about 0.9 C at n1 = 8.
    * - O2
      - Trip sigma 4.9 C at the first-cut arrays.
      - high

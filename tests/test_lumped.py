@@ -53,6 +53,13 @@ class LumpedTest(unittest.TestCase):
             once = spice.lumped(NETLIST, mismatch)
             self.assertEqual(spice.lumped(once, mismatch), once)
 
+    def test_units_of_two_subcircuits_stay_apart(self):
+        text = ".subckt one a b\nX1 a b b b npn13g2\n.ends one\n.subckt two a b\nX1 a b b b npn13g2\n.ends two\n"
+        self.assertEqual(spice.lumped(text, mismatch=False), text)
+        doubled = text.replace("X1 a b b b npn13g2\n.ends one", "X1 a b b b npn13g2\nX2 a b b b npn13g2\n.ends one")
+        self.assertEqual(spice.lumped(doubled, mismatch=False).splitlines()[1:5],
+                         ["X1 a b b b npn13g2 m=2", ".ends one", ".subckt two a b", "X1 a b b b npn13g2"])
+
     def test_continued_line_is_left_alone(self):
         text = "X1 a b c d npn13g2\n+ nx=1\nX2 a b c d npn13g2\n+ nx=1\n"
         self.assertEqual(spice.lumped(text, mismatch=False), text)

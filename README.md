@@ -23,27 +23,31 @@ A small SystemVerilog controller calibrates the comparator at every power-up. It
 
 ## Results
 
-The figures below come from single-bench runs (`signoff sim signoff/tomtrip.toml BENCH --corner C`) on the extracted core, with the schematics of the other cells, unless a line says schematic. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. A whole CI run of an earlier commit of this state (1650cc2) gave the same figures where it finished, and had not finished when this was written (see Status).
+The figures below come from the whole CI run of commit b07c4e5 (`.ci/run` on a clean clone, 8 cores), on the extracted core with the schematics of the other cells. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. The benches lump the drawn arrays' identical parallel units into one instance each, and under mismatch only the switched-off units (benches/spice.py, doc/failures.rst).
 
-| Row | Limit | typical | slow_cold | fast_hot | Source |
+| Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Trip after calibration at 3.0 / 3.3 / 3.6 V | 132 to 148 C | 140.38 / 140.38 / 140.32 | 142.78 / 142.72 / 142.72 | 140.38 / 140.29 / 140.29 | trip and supply_shift benches, extracted |
-| Hysteresis at 3.0 / 3.3 / 3.6 V | 16 to 24 C | 20.61 / 20.61 / 20.55 | not measured / 20.63 / 20.63 | 20.60 at 3.3 and 20.63 at 3.6 | trip bench, extracted |
-| Trip shift from 3.0 to 3.6 V | at most 2 C | 0.06 | 0.06 | 0.10 | trip and supply_shift benches, extracted |
-| Trip sigma after calibration, 30 seeds | at most 2 C | 1.13 | | | trip bench, extracted |
-| Trip sigma before calibration, 30 seeds | printed | 9.3 | | | trip bench, extracted |
-| Supply current after calibration | at most 10 uA at typical | 3.75 | 1.87 | 13.74 | startup bench, extracted (fast_hot misses our stretch row) |
-| Supply ramp to valid OTP | at most 2 ms | 1.300 | 1.300 | 1.300 | startup bench, extracted |
-| Wrong OTP, done, hold, cal_fault or code after power-up | 0 | 0 | 0 | 0 | startup bench, extracted |
-| PTAT loop phase margin | at least 45 deg | 106.1 | 114.1 | 101.4 | core_loop bench, extracted |
-| PTAT core within 1 % of final after a 10 us supply ramp | at most 100 us | 34.7 | 44.3 | 27.8 | core_startup bench, extracted |
-| Replica loop phase margin | at least 45 deg | 90.2 | 90.1 | 90.5 | replica_loop bench, extracted |
-| Comparator decision a quarter step past balance | at most 55 us | 3.56 | 17.2 | search failed | settle bench, extracted |
-| Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | | 0 / 192.5 | transfer bench, extracted |
+| Trip after calibration at 3.0 / 3.3 / 3.6 V | 132 to 148 C | 140.05 / 140.00 / 140.00 | 142.38 / 142.34 / 142.32 | 140.10 / 140.10 / 140.10 | trip |
+| Hysteresis at 3.0 / 3.3 / 3.6 V | 16 to 24 C | 20.64 / 20.59 / 20.59 | 20.70 / 20.65 / 20.76 | 20.70 / 20.78 / 20.78 | trip |
+| Trip shift from 3.0 to 3.6 V | at most 2 C | 0.05 | 0.06 | 0.00 | supply_shift at typical, trip at the other two |
+| Trip sigma after calibration, 30 seeds | at most 2 C | 1.03, mean 140.20, 138.23 to 142.91 | | | trip |
+| Trip sigma before calibration, 30 seeds | printed | 6.34 | | | trip |
+| Supply current after calibration | at most 10 uA at typical | 3.74 | 1.86 | 13.73 | startup (fast_hot misses our stretch row) |
+| Supply ramp to valid OTP | at most 2 ms | 1.300 | 1.300 | 1.300 | startup |
+| Wrong OTP, done, hold, cal_fault or code after power-up | 0 | 0 | 0 | 0 | startup |
+| The same at a 130 C power-up | 0 | 0 | 0 | 0 | power_up_hot |
+| The same with mismatch, seeds 1 to 5 | 0 | 0 in each, codes 11 to 19 | | | startup |
+| PTAT loop phase margin | at least 45 deg | 106.1 | 114.0 | 101.4 | core_loop |
+| PTAT core within 1 % of final after a 10 us supply ramp | at most 100 us | 34.7 | 44.2 | 27.8 | core_startup |
+| Replica loop phase margin | at least 45 deg | 90.2 | 90.2 | 90.5 | replica_loop |
+| Start-up at 160 C with 40 more junctions on Q4's or Q3's collector | at most 100 us | 28.5 to 36.1 over both sides and all three corners | | | core_leakage |
+| Core current at 160 C with 40 more junctions on Q4's collector | within 10 % | -2.7 to -4.6 over the three corners | | | core_leakage |
+| Comparator decision a quarter step past balance | at most 55 us | 3.57 | 17.40 | 1.40 | settle |
+| Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | 0 / 187.5 | 0 / 192.5 | transfer |
 | Drawn core area | | 0.1831 mm2 | | | signoff/tomtrip_core.toml |
-| Core balance at 140 C, core alone | 1.210 to 1.226 V | 1.2183 | 1.2209 | 1.2206 | core_balance bench, extracted |
+| Core balance at 140 C, core alone | 1.210 to 1.226 V | 1.2183 | 1.2209 | 1.2206 | core_balance in signoff/tomtrip_core.toml |
 
-The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_core.toml), and both planted faults are declared there and in signoff/tomtrip.toml.
+The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_core.toml). The planted faults startup_no_cascode_kick (caught by core_startup) and untied_rings (caught by LVS and by layout/rules.py) are caught in CI.
 
 ![OTP against die temperature](doc/transfer.png)
 
@@ -117,26 +121,21 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 | circuits/ | One SPICE subcircuit a cell. core.spice is typed out by core_gen.py, and tomtrip.spice is the top level |
 | layout/ | core.py draws the core from core_gen.py's device records, rules.py checks LU.b and the wide-metal spacing, extracted.py restores selft=0 |
 | rtl/ | tomtrip_cal.sv, the calibration controller |
-| benches/ | ngspice decks and the Python command benches that signoff runs |
+| benches/ | ngspice decks and the Python command benches that signoff runs. spice.py lumps the extracted core's parallel units, and lumped_deck.py runs a plain deck on the lumped netlist |
 | tests/ | Unit tests of the benches' measurements and the layout scripts, the controller's benches (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the specification's limits and the pending list |
 | doc/ | The design review with its tests, the design failures met on the way, the sigma split, the crossing corners and the layout plot |
 
 ## Status
 
-The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. Trip sigma after calibration is 1.13 C over seeds 1 to 30 on the extracted core. The real-number model, the controller's place and route flow, and the two planted faults that need them are not built yet. They and their rows stand in signoff/pending.
-
-The trip bench fails at slow_cold, 3.0 V, on its release edge, so the rows trip, trip_stretch and hysteresis stand in signoff/pending with their best figures. CI has not finished a whole run of this state: on 8 cores it takes well over the 30 minutes we aim at, since each of the 40 trip runs takes 4 to 10 minutes of CPU on the extracted core.
+The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. Every built row of the specification is met at typical, slow_cold and fast_hot in CI, and trip sigma after calibration is 1.03 C over seeds 1 to 30. A second draw of 30 seeds (`signoff sim signoff/tomtrip.toml trip --samples 30 --seed 2`) gives 1.18 C. The real-number model, the controller's place and route flow, and the two planted faults that need them are not built yet. They and their rows stand in signoff/pending, and nothing else does. CI took 26.6 minutes on 8 cores for commit b07c4e5.
 
 Known gaps, each with its record:
 
 | Gap | Where it is recorded |
 |---|---|
-| The trip bench's release edge at slow_cold, 3.0 V, fails on all five sweep paths | signoff/pending, doc/failures.rst |
-| The settle bench's balance search fails at fast_hot on the extracted core | signoff/pending, doc/failures.rst |
-| The closed-loop transfer on the extracted core at slow_cold had not finished in the CI run | doc/failures.rst |
 | Trip 149.5 C at resistors bcs with HBTs wcs, 3.0 V, power-up at 160 C, over the 148 C limit. The kit's Is and sheet resistance spreads, which no calibration sees | doc/corners.rst, case C1 in doc/design_review.rst |
 | Supply current 13.7 uA at fast_hot after calibration, over our 10 uA stretch row | doc/design_review.rst, case C8 |
-| Calibration at -40 C and 160 C against 27 C (make cal_temperature) not run yet | doc/design_review.rst, case C9 |
-| A second draw of 30 seeds stopped after six seeds (0.75 C) | doc/design_review.rst, case C2 |
+| A power-up at 160 C moves the trip by -3.14 to +1.81 C against one at 27 C over seeds 1 to 10, and seed 3, two codes lower, misses our 2 C stretch row cal_temperature_hot | doc/design_review.rst, case C9 |
 | The buffer's first 1.2 V inverter draws 24.5 uA with cmp held mid-rail | doc/failures.rst |
+| Under mismatch the lumped switched-off units leave out the spread of their own leakage, about that of 2 junctions on each collector node | benches/spice.py, doc/failures.rst |
