@@ -29,6 +29,15 @@ TYPICAL = ".lib /kit/cornerHBT.lib hbt_typ\n.option seed=1\n"
 SAMPLE = ".lib /kit/cornerHBT.lib hbt_typ_mismatch\n.option seed=3\n"
 
 
+def run_folder(folder, header_text):
+    """A run folder with a header and NETLIST, and the sign-off's variables for it."""
+    header = Path(folder) / "header.spice"
+    header.write_text(header_text)
+    netlist = Path(folder) / "cells.spice"
+    netlist.write_text(NETLIST)
+    return {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
+
+
 class LumpedTest(unittest.TestCase):
     def test_identical_units_become_one(self):
         lines = spice.lumped(NETLIST, mismatch=False).splitlines()
@@ -76,11 +85,7 @@ class LumpedTest(unittest.TestCase):
 
     def test_written_into_the_run_folder(self):
         with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(SAMPLE)
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text(NETLIST)
-            environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
+            environment = run_folder(folder, SAMPLE)
             path = spice.lumped_netlist(environment)
             self.assertEqual(path, Path(folder) / "lumped.spice")
             self.assertEqual(path.read_text().count("npn13g2"), 5)
@@ -103,11 +108,8 @@ class DeckTest(unittest.TestCase):
 
     def test_run_deck_includes_header_and_lumped_netlist(self):
         with tempfile.TemporaryDirectory() as folder:
-            header = Path(folder) / "header.spice"
-            header.write_text(TYPICAL)
-            netlist = Path(folder) / "cells.spice"
-            netlist.write_text(NETLIST)
-            environment = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": folder}
+            environment = run_folder(folder, TYPICAL)
+            header = environment["SIGNOFF_HEADER"]
             deck = lumped_deck.run_deck("* settle\n.lib models.lib tt\nvdd vdd 0 1\n.end\n", environment).splitlines()
             self.assertEqual(deck[:3], ["* settle", f".include {header}", f".include {Path(folder) / 'lumped.spice'}"])
             self.assertEqual(deck[3:], ["vdd vdd 0 1", ".end"])
