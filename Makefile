@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer sigma_split signoff layout extracted clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer sigma_split signoff layout extracted datasheet clean
 
 all: main
 
@@ -69,6 +69,12 @@ sigma_split: netlists
 
 signoff: rtl netlists extracted
 	$(SIGNOFF) run $(CONFIG)
+
+# Datasheet plots in doc/: the supply current at the three corners, then every plot from those runs
+# and the last whole sign-off run in build/signoff/tomtrip (make signoff first)
+datasheet: netlists extracted
+	$(SIGNOFF) sim benches/design.toml supply_current --corner typical,slow_cold,fast_hot -j 3
+	$(PYTHON) doc/plot_datasheet.py
 
 clean:
 	rm -rf $(BUILD)

@@ -29,6 +29,12 @@ FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 MEASURED = ("done_time", "otp_end", "hold_end", "done_end", "fault_end", "otp_low_before_done",
             "code_end", "straight_end", "swapped_end", "idd_average", "apply_time", "cmp_at_apply")
 
+# Waveforms for the datasheet's power-up plot: the CSV's columns and the vectors that ngspice writes
+WAVEFORMS = (("time_s", "time"), ("vdd_v", "v(vdd)"), ("tap_v", "v(xdut.tap)"), ("code", "v(code)"),
+             ("hold_v", "v(hold)"), ("otp_v", "v(otp)"))
+WAVEFORM_TEXT = "power_up_waveforms.txt"
+WAVEFORM_CSV = "power_up.csv"
+
 
 def power_up_deck(environment, temperature, vvp):
     vdd = float(environment["SIGNOFF_VDD"])
@@ -39,6 +45,7 @@ def power_up_deck(environment, temperature, vvp):
             "s4", "s3", "s2", "s1", "s0", "w4", "w3", "w2", "w1", "w0"]
     digital = " ".join(f"{name}_d" for name in bits)
     analog = " ".join(f"{name}_c" for name in bits)
+    written = " ".join(vector for _, vector in WAVEFORMS[1:])
     return f"""* power-up bench
 .include {environment["SIGNOFF_HEADER"]}
 .include {environment["SIGNOFF_NETLIST"]}
@@ -95,6 +102,7 @@ bswapped swapped 0 v = (16*v(w4_c) + 8*v(w3_c) + 4*v(w2_c) + 2*v(w1_c) + v(w0_c)
 set num_threads=1
 option temp={temperature}
 save v(otp) v(done_c) v(hold_c) v(cal_c) v(cal_fault_c) v(cmp_logic) v(code) v(straight) v(swapped) i(vvdd)
+save v(vdd) v(xdut.tap) v(hold)
 tran {PRINT_STEP_S} {STOP_S} 0 {MAX_STEP_S}
 meas tran done_time when v(done_c)={half} rise=1
 meas tran otp_end find v(otp) at={END_S}
@@ -110,6 +118,9 @@ let before_done = done_time - 2u
 let after_done = done_time + 50u
 meas tran otp_low_before_done min v(otp) from=15u to=$&before_done
 meas tran idd_average avg i(vvdd) from=$&after_done to={END_S}
+set wr_singlescale
+set wr_vecnames
+wrdata {WAVEFORM_TEXT} {written}
 .endc
 .end
 """
@@ -124,7 +135,30 @@ def run_power_up(environment, temperature, vvp, folder):
     (folder / "power_up.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise spice.SpiceError(f"ngspice exited with {run.returncode}, see power_up.log")
+    write_waveforms(folder / WAVEFORM_TEXT, folder / WAVEFORM_CSV)
+    (folder / WAVEFORM_TEXT).unlink()
     return run.stdout
+
+
+def write_waveforms(source, target):
+    """ngspice's wrdata table of the power-up run as a CSV with our column names."""
+    rows = [line.split() for line in source.read_text().splitlines() if line.strip()]
+    expected = [vector for _, vector in WAVEFORMS]
+    if not rows or rows[0] != expected:
+        raise spice.SpiceError(f"{source.name} does not start with the columns {' '.join(expected)}")
+    if len(rows) < 3:
+        raise spice.SpiceError(f"{source.name} holds no waveform")
+    try:
+        values = [[float(field) for field in row] for row in rows[1:] if len(row) == len(expected)]
+    except ValueError as error:
+        raise spice.SpiceError(f"{source.name} is garbled: {error}") from None
+    if len(values) != len(rows) - 1:
+        raise spice.SpiceError(f"{source.name} has rows of the wrong length")
+    if any(later[0] < earlier[0] for earlier, later in zip(values, values[1:])):
+        raise spice.SpiceError(f"{source.name}: time runs backwards")
+    lines = [",".join(name for name, _ in WAVEFORMS)]
+    lines += [",".join(f"{value:.8g}" for value in row) for row in values]
+    target.write_text("\n".join(lines) + "\n")
 
 
 def read_figures(text):
