@@ -50,17 +50,20 @@ def uncalibrated_guess(trip, code):
     return min(max(guess, SEARCH_LOW_C + EDGE_SPAN_C), SEARCH_HIGH_C - EDGE_SPAN_C)
 
 
-def rewired(line, node, new_node):
-    """An instance line with its third port moved from node to new_node."""
+def rewired(line, node, new_node, port=1):
+    """An instance line with one port (the first is 1) moved from node to new_node."""
     fields = line.split()
-    if fields[3] != node:
+    if len(fields) <= port or fields[port] != node:
         raise spice.SpiceError(f"unexpected instance: {line}")
-    fields[3] = new_node
+    fields[port] = new_node
     return " ".join(fields)
 
 
-def held_top_level(text):
-    """The top level with the ladder gate brought out as a port, and the knob before the comparator's A input."""
+def held_top_level(text, tap_knob=False):
+    """The top level with the ladder gate brought out as a port, and the knob before the comparator's A input.
+
+    With tap_knob, a second knob stands before the comparator's tap input, which it reads while calibrating.
+    """
     lines = []
     for line in text.splitlines():
         lowered = line.lower()
@@ -68,11 +71,15 @@ def held_top_level(text):
             line = line.replace(".subckt tomtrip ", ".subckt tomtrip_held ", 1) + " ladder_gate"
         elif lowered.startswith(".ends"):
             lines.append("vknob a_knob a dc 0")
+            if tap_knob:
+                lines.append("vknob_tap tap_knob tap dc 0")
             line = ".ends tomtrip_held"
         elif lowered.startswith("xladder "):
-            line = rewired(line, "cmp_b", "ladder_gate")
+            line = rewired(line, "cmp_b", "ladder_gate", port=3)
         elif lowered.startswith("xcomparator "):
-            line = rewired(line, "a", "a_knob")
+            line = rewired(line, "a", "a_knob", port=3)
+            if tap_knob:
+                line = rewired(line, "tap", "tap_knob", port=4)
         lines.append(line)
     for name, node in (("xladder", "ladder_gate"), ("xcomparator", "a_knob")):
         if not any(line.startswith(name + " ") and node in line.split() for line in lines):
@@ -80,7 +87,7 @@ def held_top_level(text):
     return lines
 
 
-def bench_deck(environment, held):
+def bench_deck(environment, held, tap_knob=False):
     header = environment["SIGNOFF_HEADER"]
     netlist = environment["SIGNOFF_NETLIST"]
     vdd = float(environment["SIGNOFF_VDD"])
@@ -88,7 +95,7 @@ def bench_deck(environment, held):
     top_text = (ROOT / "circuits" / "tomtrip.spice").read_text()
     lines = ["* trip bench", f".include {header}", f".include {netlist}"]
     if held:
-        lines += held_top_level(top_text)
+        lines += held_top_level(top_text, tap_knob)
         lines.append("xdut vdd vdd_logic 0 " + " ".join(CONTROLS) + " otp cmp_logic ladder_gate tomtrip_held")
         lines.append("vladder ladder_drive 0 dc 0")
         lines.append("rladder ladder_drive ladder_gate 1k")
@@ -202,13 +209,13 @@ def aborted_flip(message, knobs, levels, threshold):
 
 
 class TripBench:
-    def __init__(self, environment, held=True):
+    def __init__(self, environment, held=True, tap_knob=False):
         self.vdd = float(environment["SIGNOFF_VDD"])
         self.vdd_logic = float(environment["SIGNOFF_VDD_LOGIC"])
         self.temperature = float(environment["SIGNOFF_TEMP"])
         self.held = held
         folder = Path(environment.get("SIGNOFF_DIR", "."))
-        self.session = spice.Session(bench_deck(environment, held), folder / "ngspice.log")
+        self.session = spice.Session(bench_deck(environment, held, tap_knob), folder / "ngspice.log")
         self.sweeps = 0
         self.reltol = deck_reltol(Path(environment["SIGNOFF_HEADER"]).read_text())
         self.last_sweep = ([], [])

@@ -29,6 +29,20 @@ class HeldTopLevelTest(unittest.TestCase):
         self.assertEqual(comparator.split()[3], "a_knob")
         self.assertIn("vknob a_knob a dc 0", lines)
 
+    def test_tap_knob_before_comparator(self):
+        lines = held_top_level((ROOT / "circuits" / "tomtrip.spice").read_text(), tap_knob=True)
+        comparator = next(line for line in lines if line.startswith("xcomparator"))
+        self.assertEqual(comparator.split()[3:5], ["a_knob", "tap_knob"])
+        self.assertIn("vknob_tap tap_knob tap dc 0", lines)
+        core = next(line for line in lines if line.startswith("xcore"))
+        self.assertEqual(core.split()[3], "tap")
+
+    def test_no_tap_knob_by_default(self):
+        lines = held_top_level((ROOT / "circuits" / "tomtrip.spice").read_text())
+        comparator = next(line for line in lines if line.startswith("xcomparator"))
+        self.assertEqual(comparator.split()[4], "tap")
+        self.assertFalse(any("tap_knob" in line for line in lines))
+
     def test_other_gate_fails(self):
         text = ".subckt tomtrip a b\nxladder vss mid cmp hold_h ladder\n.ends tomtrip\n"
         with self.assertRaises(spice.SpiceError):
