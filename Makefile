@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/tomtrip.toml
 BUILD := build
 
-.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer sigma_split signoff layout extracted datasheet clean
+.PHONY: all main rtl netlists test logic codes vtr trim_step cal_temperature transfer sigma_split signoff layout extracted datasheet model_records model_spread model_transfer clean
 
 all: main
 
@@ -69,6 +69,17 @@ sigma_split: netlists
 
 signoff: rtl netlists extracted
 	$(SIGNOFF) run $(CONFIG)
+
+# Long records on the model, the trip over 1000 seeded dice and the closed-loop transfer over
+# supply and temperature, into build/records (doc/model_records.rst)
+model_records:
+	$(PYTHON) model/records/run.py
+
+model_spread:
+	$(PYTHON) model/records/run.py spread
+
+model_transfer:
+	$(PYTHON) model/records/run.py transfer
 
 # Datasheet plots in doc/: the supply current at the three corners, then every plot from those runs
 # and the last whole sign-off run in build/signoff/tomtrip (make signoff first)

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Controller testbench and reset test in Icarus
+# Controller testbench around the model, and the reset test, in Icarus
 
 set -u
 
@@ -34,7 +34,7 @@ figure() {
     echo "$line"
 }
 
-run tomtrip_cal_tb tests/logic/tomtrip_cal_tb.sv
+run tomtrip_cal_tb model/tomtrip_model.sv tests/logic/tomtrip_cal_tb.sv
 run tomtrip_cal_reset_tb tests/logic/tomtrip_cal_reset_tb.sv
 
 figure failures tomtrip_cal_tb

@@ -152,7 +152,7 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
      - Supply current rose to 13.1 uA at ff, 3.6 V, 160 C.
      - medium
      - Trim reference and comparator bias at I/4, the cascode gate diode at I/8 and the ladder at I/2.
-     - Row supply_current_corners (stretch, every corner). After calibration the whole circuit draws 3.74 uA at typical, 1.86 uA at slow_cold and 13.73 uA at fast_hot (startup bench, extracted core, CI run of b07c4e5), so fast_hot misses the stretch row. The hot current is the PTAT current itself, and cutting it means a larger R3 at the same ratios.
+     - Row supply_current_corners (stretch, every corner). After calibration the whole circuit draws 3.74 uA at typical, 1.86 uA at slow_cold and 13.73 uA at fast_hot (startup bench, extracted core, CI run of b07c4e5), so fast_hot misses the stretch row. The hot current is the PTAT current itself, and cutting it means a larger R3 at the same ratios. The supply current against die temperature at the three corners is plotted in the datasheet (supply_current bench in benches/design.toml, make datasheet). At typical it passes 10 uA between 150 and 160 C.
    * - C9
      - A trim found at any power-up temperature was claimed to hold at 140 C, tested without mismatch only.
      - medium

@@ -136,3 +136,27 @@ Final arrays, corners and the drawn core
    * - On the lumped netlist the transfer bench's fold-back sweep failed at 195 C at slow_cold.
      - OTP had fallen back by 190 C. At 195 C the core is collapsing and no stepping converges there, whether from a sweep or from a fresh operating point.
      - The fold-back is found by fresh operating points 5 C apart from 175 C, stopping at the first that reads cold.
+
+
+Model, flow and faults
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - What failed
+     - Cause
+     - Fix
+   * - The first model run never tripped, with OTP low at 180 C.
+     - The core's start-up process waited on a change of vdd, and the testbench sets vdd once at time zero, so the core never came on.
+     - The start-up process waits on the level of vdd instead of its change.
+   * - With one trim step taken from codes 16 to 24, the model's equations, evaluated on the typical corner's block runs, tripped 0.18 C above the transistors.
+     - The trim compresses at high codes and bit 0 carries 1.08 units against 1.10 to 1.12 for the others, so code 15 sat 4.47 mV below code 16 against a mean step of 4.08 mV.
+     - The bench fits five bit weights and a compression in the code squared to the thresholds at eight codes at 150 C. The model then trips 0.09 C above the transistors at typical.
+   * - Node A read 77 uV low in the first block runs.
+     - Those runs held hold high, which closes the ladder's second switch and halves the on-resistance in series with R5's short.
+     - Node A is taken in operation, with hold low, as in the trip bench.
+   * - The first R5 fault patch stopped make extracted with an LVS mismatch.
+     - It changed the generator, so the drawn R5 no longer matched the committed schematic of the core.
+     - The patch changes the generator and the schematic it types out, as a designer's slip in the generator would.

@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 TESTBENCH = ROOT / "tests" / "logic" / "tomtrip_cal_tb.sv"
+MODEL = ROOT / "model" / "tomtrip_model.sv"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tomtrip_cal"
 CORES = 2
@@ -185,6 +186,7 @@ def main():
             "iverilog", "-g2012", "-o", str(simulation),
             str(results / "6_final.v"),
             str(flow_home / "platforms" / PLATFORM / "verilog" / "sg13g2_stdcell.v"),
+            str(MODEL),
             str(TESTBENCH),
         ],
         work / "netlist_tb.compile.log",

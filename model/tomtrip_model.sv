@@ -74,7 +74,10 @@ module tomtrip_model #(
     output logic       otp
 );
 
-  // A die's own offsets, zero for the block runs' die. Testbenches set them to place the codes.
+  // A die's own offsets at 140 C, zero for the block runs' die. Both come from ratio errors
+  // (emitter areas, mirror currents), so they scale with absolute temperature.
+  localparam real OFFSET_REFERENCE_C = 140.0;
+  localparam real KELVIN = 273.15;
   real pair_offset_v = 0.0;
   real mirror_offset_v = 0.0;
 
@@ -98,6 +101,7 @@ module tomtrip_model #(
     return weight - (BIT4 - COMPRESSION * 256.0);
   endfunction
 
+  real offset_scale;
   real v_a;
   real v_tap;
   real v_in;
@@ -127,12 +131,13 @@ module tomtrip_model #(
     v_a = at_temperature(temperature_c, A1_V, A2_V, A3_V) * (ladder_closed ? 1.0 : HYSTERESIS_RATIO);
     v_tap = at_temperature(temperature_c, TAP1_V, TAP2_V, TAP3_V);
     v_in = cal ? v_tap : v_a;
+    offset_scale = (temperature_c + KELVIN) / (OFFSET_REFERENCE_C + KELVIN);
 
     // Swapping the mirror turns both the trim and the mirror's offset round
-    threshold = at_temperature(temperature_c, BALANCE1_V, BALANCE2_V, BALANCE3_V) + pair_offset_v
+    threshold = at_temperature(temperature_c, BALANCE1_V, BALANCE2_V, BALANCE3_V) + pair_offset_v * offset_scale
               + (swap ? -1.0 : 1.0) * (step * trim_steps(trim)
                                         + at_temperature(temperature_c, MIRROR1_V, MIRROR2_V, MIRROR3_V)
-                                        + mirror_offset_v)
+                                        + mirror_offset_v * offset_scale)
               - (cal ? QUARTER * step : 0.0)
               + SUPPLY_V_PER_V * (vdd - VDD_RUN_V);
 

@@ -10,7 +10,7 @@ The script runs `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk finish
 
 Then it checks and times the routed result:
 
-1. The final netlist, 6_final.v, runs the controller's own testbench (tests/logic/tomtrip_cal_tb.sv) in Icarus with the kit's cell models, so that a front end that misreads the SystemVerilog shows as failures.
+1. The final netlist, 6_final.v, runs the controller's own testbench (tests/logic/tomtrip_cal_tb.sv, around the real-number model in model/tomtrip_model.sv) in Icarus with the kit's cell models, so that a front end that misreads the SystemVerilog shows as failures.
 2. flow/timing.tcl reads 6_final.odb, 6_final.spef from the flow's extraction and our constraint.sdc in one openroad session for each corner, with only that corner's Liberty loaded.
 3. The detailed router's DRC report gives the violations, and its log's last count must agree.
 
