@@ -160,3 +160,6 @@ Model, flow and faults
    * - The first R5 fault patch stopped make extracted with an LVS mismatch.
      - It changed the generator, so the drawn R5 no longer matched the committed schematic of the core.
      - The patch changes the generator and the schematic it types out, as a designer's slip in the generator would.
+   * - In the whole CI run the startup_no_cascode_kick fault's build stopped in the layout script with a missing file, /tmp/via_stack_code_pre.py.
+     - The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes them. With a second fault that rebuilds the layout, two builds ran at once and one removed the other's file.
+     - The layout script loads the library with a temporary folder of its own. Three layout runs at once then gave the same layout.

@@ -4,7 +4,9 @@
 import argparse
 import math
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -89,6 +91,23 @@ SELECT_OVERHANG = 0.18
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
+
+def load_kit_pcells():
+    """Registers the kit's SG13_dev PCell library once.
+
+    The library writes its preprocessed modules under fixed names in the temporary folder, so two
+    layout runs at once, as in the planted faults' builds, race there. Each run gets a folder of its own.
+    """
+    if "sg13g2_pycell_lib" in sys.modules:
+        return
+    folder = tempfile.mkdtemp(prefix="core_pycells_")
+    previous = tempfile.tempdir
+    tempfile.tempdir = folder
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    finally:
+        tempfile.tempdir = previous
+        shutil.rmtree(folder, ignore_errors=True)
 
 class LayoutError(Exception):
     pass
@@ -307,7 +326,7 @@ class Drawing:
         """One variant of a kit PCell, built once and placed as often as needed."""
         key = (name,) + tuple(sorted(parameters.items()))
         if key not in self.pcells:
-            import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+            load_kit_pcells()
             variant = self.layout.create_cell(name, "SG13_dev", parameters)
             if variant is None:
                 raise LayoutError(f"the kit's PCell library gave no {name} for {parameters}")
