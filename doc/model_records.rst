@@ -61,7 +61,7 @@ Both records use the model's defaults, which are the typical corner's.
 Running the records
 -------------------
 
-Both records run from the worktree root with one command, on one core.
+Both records run from the project's root with one command, on one core.
 
 .. code-block:: sh
 

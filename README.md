@@ -23,7 +23,7 @@ A small SystemVerilog controller calibrates the comparator at every power-up. It
 
 ## Results
 
-The figures below come from the whole CI run of commit b07c4e5 (`.ci/run` on a clean clone, 8 cores), on the extracted core with the schematics of the other cells. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. The benches lump the drawn arrays' identical parallel units into one instance each, and under mismatch only the switched-off units (benches/spice.py, doc/failures.rst).
+The figures below come from the whole CI run of commit 68f1a3d (`.ci/run` on a clean clone, 8 cores), on the extracted core with the schematics of the other cells. Every row of that run was met, and its fault check then failed on a race between two fault builds, which later commits mend (doc/failures.rst). doc/datasheet.md gives the figures as a datasheet, with plots, the areas and the model's parameters. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. The benches lump the drawn arrays' identical parallel units into one instance each, and under mismatch only the switched-off units (benches/spice.py, doc/failures.rst).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -44,14 +44,26 @@ The figures below come from the whole CI run of commit b07c4e5 (`.ci/run` on a c
 | Core current at 160 C with 40 more junctions on Q4's collector | within 10 % | -2.7 to -4.6 over the three corners | | | core_leakage |
 | Comparator decision a quarter step past balance | at most 55 us | 3.57 | 17.40 | 1.40 | settle |
 | Closed-loop sweep, wrong states / fold-back | 0 / at least 175 C | 0 / 192.5 | 0 / 187.5 | 0 / 192.5 | transfer |
+| Model trip less transistor trip | within 1.5 C | +0.09 | +0.05 | +0.03 | model |
+| Controller bench around the model, failed checks / reset test, unknown outputs | 0 / 0 | 0 / 0 | | | logic |
+| Routed controller, setup / hold slack at slow and fast Liberty with a 5 % derate | at least 0 ns | 15998.69 / 0.075 | | | flow |
+| Routed controller, routing and DRC violations | 0 | 0 | | | flow |
 | Drawn core area | | 0.1831 mm2 | | | signoff/tomtrip_core.toml |
+| Routed controller, core area and cells | | 0.0103 mm2, 258 cells | | | flow |
 | Core balance at 140 C, core alone | 1.210 to 1.226 V | 1.2183 | 1.2209 | 1.2206 | core_balance in signoff/tomtrip_core.toml |
 
-The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_core.toml). The planted faults startup_no_cascode_kick (caught by core_startup) and untied_rings (caught by LVS and by layout/rules.py) are caught in CI.
+The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_core.toml). CI catches all four planted faults:
+
+| Fault | What it plants | Caught by |
+|---|---|---|
+| startup_no_cascode_kick | The start-up kick pulls only the mirror gate, and the cascodes stay off | core_startup |
+| ladder_short_r5 | R5 drawn with two segments instead of three, which lowers the model's hysteresis ratio | hysteresis |
+| logic_swapped_keep | The swapped search keeps a trial bit on hot, as the straight one does | logic_bench |
+| untied_rings | The npn units' substrate rings lose their contacts | LVS and layout/rules.py (signoff/tomtrip_core.toml) |
 
 ![OTP against die temperature](doc/transfer.png)
 
-The plot is the closed-loop sweep of the first cut at typical (transfer bench, schematic), which tripped between 139 and 139.5 C on the way up and released between 119 and 119.5 C on the way down. doc/plot_transfer.py draws it from the bench's transfer.csv.
+The closed loop swept up and down at typical (transfer bench, extracted core, the whole CI run of commit 68f1a3d). doc/plot_datasheet.py draws this plot and the datasheet's others from the bench outputs (make datasheet).
 
 ## Getting started
 
@@ -60,7 +72,7 @@ Two commands do all the set-up and checking on a machine with the tools below.
 | Command | What it does |
 |---|---|
 | `make` | The main job. The whole circuit powers up from a 10 us ramp and calibrates with the controller in the loop at the typical corner, then its trip and release are found at 3.3 V, and the controller's codes in the power-up run are compared with the operating-point calibration. |
-| `make test` | The unit tests of our own measurement scripts, the controller's self-checking bench and its reset test. |
+| `make test` | The unit tests of our own measurement scripts, the controller's self-checking bench around the model and its reset test. |
 
 Other targets:
 
@@ -73,6 +85,8 @@ Other targets:
 | `make sigma_split` | Trip spread with mismatch on one group of devices at a time (doc/sigma_split.rst) |
 | `make vtr`, `make trim_step` | The comparator's held benches, outside the sign-off (benches/design.toml) |
 | `make signoff` | The whole sign-off run, as CI runs it |
+| `make model_records` | The long records on the model, the trip over 1000 seeded dice and the closed-loop transfer over the supply range, into build/records (doc/model_records.rst). `make model_spread` and `make model_transfer` run one each |
+| `make datasheet` | The supply current against temperature at the three corners, then the datasheet's plots from it and from the last `make signoff` run |
 
 benches/design.toml holds the benches and crossing corners that we run while designing, outside the sign-off. doc/corners.rst records the crossing runs.
 
@@ -83,9 +97,10 @@ benches/design.toml holds the benches and crossing corners that we run while des
 | signoff | The project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that fails stands in signoff/pending. |
 | ngspice with libngspice and its code models | Every bench. The trip, transfer and power-up benches drive libngspice from Python. |
 | Icarus Verilog (iverilog, vvp) | The controller's benches, and the controller in the power-up run through d_cosim. |
-| Python 3 | Benches and tests, standard library only. |
+| Python 3 | Benches and tests, with the standard library, and matplotlib for the datasheet's plots. |
 | IHP SG13G2 kit under $PDK_ROOT | Device models for ngspice, the npn13G2 cell and the PCells for the layout. |
 | KLayout's Python module (klayout) | The core's layout script and the rule script. |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD, Yosys and KLayout | The controller's place and route (flow/run.py). |
 | Magic and Netgen | DRC, LVS and extraction inside signoff. |
 
 .ci/run installs what is missing from Debian packages (and KLayout's module from PyPI), builds the controller, the generated netlist, the layout and the extracted core, runs `make test` and then `signoff run` on every configuration in signoff/, and prints signoff/pending.
@@ -121,14 +136,16 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 | circuits/ | One SPICE subcircuit a cell. core.spice is typed out by core_gen.py, and tomtrip.spice is the top level |
 | layout/ | core.py draws the core from core_gen.py's device records, rules.py checks LU.b and the wide-metal spacing, extracted.py restores selft=0 |
 | rtl/ | tomtrip_cal.sv, the calibration controller |
+| model/ | tomtrip_model.sv, the real-number model of the analog part, and the long records on it (model/records) |
+| flow/ | The controller through the stock OpenROAD flow: config.mk, constraint.sdc, hooks and run.py, which times the routed layout (flow/README.md) |
 | benches/ | ngspice decks and the Python command benches that signoff runs. spice.py lumps the extracted core's parallel units, and lumped_deck.py runs a plain deck on the lumped netlist |
 | tests/ | Unit tests of the benches' measurements and the layout scripts, the controller's benches (tests/logic), test inputs (tests/cases), planted faults (tests/faults) |
 | signoff/ | The sign-off configurations of the whole circuit and of the drawn core, the specification's limits and the pending list |
-| doc/ | The design review with its tests, the design failures met on the way, the sigma split, the crossing corners and the layout plot |
+| doc/ | The datasheet with its plots and their generator, the design review with its tests, the design failures met on the way, the sigma split, the crossing corners and the records on the model |
 
 ## Status
 
-The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. Every built row of the specification is met at typical, slow_cold and fast_hot in CI, and trip sigma after calibration is 1.03 C over seeds 1 to 30. A second draw of 30 seeds (`signoff sim signoff/tomtrip.toml trip --samples 30 --seed 2`) gives 1.18 C. The real-number model, the controller's place and route flow, and the two planted faults that need them are not built yet. They and their rows stand in signoff/pending, and nothing else does. CI took 26.6 minutes on 8 cores for commit b07c4e5.
+The whole specification is built. The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. The real-number model agrees with the transistors within 0.09 C at every corner, the controller's bench runs around it, and the controller goes through the stock OpenROAD flow with no violation and positive slack. Every row of the specification is met at typical, slow_cold and fast_hot in CI, all four planted faults are caught, and signoff/pending is empty. Trip sigma after calibration is 1.03 C over seeds 1 to 30, and a second draw of 30 seeds (`signoff sim signoff/tomtrip.toml trip --samples 30 --seed 2`) gives 1.18 C. The datasheet, doc/datasheet.md, states each figure with its source and run, and the areas.
 
 Known gaps, each with its record:
 
