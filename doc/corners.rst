@@ -1274,3 +1274,28 @@ The runs above were made on the schematic of commit 02ed415. Each miss is mended
      - Listed with the analysis above. The kit's Is spread and its sheet resistance spread give 15.2 C between the two crossings, which no power-up calibration sees. Either alone keeps the trip within its row.
    * - Supply current 13.7 uA at ff_hot_3v0 and the bcs-resistor 160 C crossings
      - Kept as the stretch row supply_current_corners, which fast_hot misses as well. The specification's row supply_current holds at typical. The hot current is the PTAT current through the mirror legs and the comparator mirror, and cutting it means a larger R3 at the same ratios.
+
+
+Model against transistors at two crossings
+------------------------------------------
+
+We ran the model bench, which sets the model's parameters from held block runs and compares its trip with the transistors', at two crossings on the extracted core at commit 68c0f2a, with ``signoff sim benches/design.toml model --corner ff_hot_3v0,res_bcs_hbt_wcs_3v0_hot -j 2``. The second is the crossing of the listed trip miss above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Corner
+     - Transistor trip / release (C)
+     - Model trip / release (C)
+     - Model less transistors (C)
+   * - ff_hot_3v0
+     - 140.09 / 119.39
+     - 140.13 / 119.37
+     - +0.03 / -0.02
+   * - res_bcs_hbt_wcs_3v0_hot
+     - 148.86 / 127.59
+     - 149.00 / 127.75
+     - +0.14 / +0.17
+
+Both calibrate to code 15 on transistors and on the model. At the second crossing the transistors trip at 148.86 C on the lumped extracted netlist, against 149.5 C on the schematic of commit 02ed415 in the runs above, and the model follows within 0.14 C. The model therefore carries the kit's Is and sheet-resistance spread through its block runs, and it shows this miss as the transistors do.

@@ -147,6 +147,8 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 
 The whole specification is built. The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. The real-number model agrees with the transistors within 0.09 C at every corner, the controller's bench runs around it, and the controller goes through the stock OpenROAD flow with no violation and positive slack. Every row of the specification is met at typical, slow_cold and fast_hot in CI, all four planted faults are caught, and signoff/pending is empty. Trip sigma after calibration is 1.03 C over seeds 1 to 30, and a second draw of 30 seeds (`signoff sim signoff/tomtrip.toml trip --samples 30 --seed 2`) gives 1.18 C. The datasheet, doc/datasheet.md, states each figure with its source and run, and the areas.
 
+The whole CI run of commit 5b3fc2d passed on a clean clone (SIGNOFF PASS for tomtrip and tomtrip_core) in 35.3 minutes on 8 cores, over the 30-minute aim, with two design runs sharing the machine for its first 8 minutes. Its results match those of 68f1a3d line for line.
+
 Known gaps, each with its record:
 
 | Gap | Where it is recorded |

@@ -70,7 +70,7 @@ The power-up run at typical on transistors with the controller in the loop (star
 
 ## Electrical characteristics
 
-Min and max are taken over the three sign-off corners and the supply range, or over 30 mismatch seeds where the condition says so. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), with the trip rows at 3.0, 3.3 and 3.6 V at each. "Extracted" means the drawn core's extracted netlist with the schematics of the other cells, through benches that lump the core's identical parallel units (doc/failures.rst). Every figure of the table comes from the whole CI run of commit 68f1a3d (`.ci/run` on a clean clone, 8 cores). Every row of that run was met. Its fault check then failed, because two fault builds raced in the kit's PCell library, which later commits mend (doc/failures.rst).
+Min and max are taken over the three sign-off corners and the supply range, or over 30 mismatch seeds where the condition says so. The corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), with the trip rows at 3.0, 3.3 and 3.6 V at each. "Extracted" means the drawn core's extracted netlist with the schematics of the other cells, through benches that lump the core's identical parallel units (doc/failures.rst). Every figure of the table comes from the whole CI run of commit 68f1a3d (`.ci/run` on a clean clone, 8 cores). Every row of that run was met. Its fault check then failed, because two fault builds raced in the kit's PCell library, which later commits mend (doc/failures.rst). The whole CI run of commit 5b3fc2d, which passed, gave the same results line for line.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
