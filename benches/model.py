@@ -105,13 +105,16 @@ class ModelBench(trip.TripBench):
         self.session.operating_point(temperature)
         centre = guess - self.session.voltage(node)
         for span, step in ((COARSE_RANGE_V, COARSE_STEP_V), (FINE_RANGE_V, FINE_STEP_V)):
-            flip = self.sweep(knob, centre - span, centre + span, step, temperature)
-            centre = flip - self.node_at_flip
+            flip, node_at_flip = self.sweep(knob, centre - span, centre + span, step, temperature)
+            centre = flip - node_at_flip
         self.session.set_source(knob, 0)
         return flip
 
     def sweep(self, knob, low, high, step, temperature):
-        """One knob sweep, retried with a smaller gmin where Newton loses the comparator's jump."""
+        """Comparator input and the knob's own node at the flip of one knob sweep.
+
+        The sweep is retried with a smaller gmin where Newton loses the comparator's jump.
+        """
         count = round((high - low) / step)
         knobs = [low + index * step for index in range(count + 1)]
         threshold = 0.5 * self.vdd_logic
@@ -127,9 +130,7 @@ class ModelBench(trip.TripBench):
                     nodes = self.session.vector("xdut.tap" if "tap" in knob else "xdut.a")
                     if len(levels) != len(knobs) or len(nodes) != len(knobs):
                         raise spice.SpiceError(f"knob sweep gave {len(levels)} points, expected {len(knobs)}")
-                    flip = flip_input(knobs, levels, inputs, threshold)
-                    self.node_at_flip = flip_input(knobs, levels, nodes, threshold)
-                    return flip
+                    return flip_input(knobs, levels, inputs, threshold), flip_input(knobs, levels, nodes, threshold)
                 except (spice.SpiceError, ValueError) as error:
                     failure = error
         finally:

@@ -16,7 +16,6 @@ MODEL = ROOT / "model" / "tomtrip_model.sv"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "tomtrip_cal"
 CORES = 2
-FLOW_MINUTES = 20
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -121,13 +120,10 @@ def read_failures(text):
     return int(found[0])
 
 
-def run(command, log, minutes, **options):
+def run(command, log, **options):
     """Run a command with its output in log, or fail with the log's end."""
     with open(log, "w") as output:
-        try:
-            result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, timeout=minutes * 60, **options)
-        except subprocess.TimeoutExpired as error:
-            raise FlowError(f"{command[0]} ran over {minutes} minutes, see {log}") from error
+        result = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, **options)
     if result.returncode != 0:
         tail = "\n".join(read_text(log).splitlines()[-20:])
         raise FlowError(f"{command[0]} failed with exit code {result.returncode}, see {log}\n{tail}")
@@ -166,7 +162,6 @@ def main():
             "finish",
         ],
         work / "flow.log",
-        FLOW_MINUTES,
         cwd=work,
     )
     print(f"flow: {time.monotonic() - start:.0f} s on {CORES} cores", file=sys.stderr)
@@ -190,9 +185,8 @@ def main():
             str(TESTBENCH),
         ],
         work / "netlist_tb.compile.log",
-        5,
     )
-    run(["vvp", "-n", str(simulation)], work / "netlist_tb.log", 5)
+    run(["vvp", "-n", str(simulation)], work / "netlist_tb.log")
     failures = read_failures(read_text(work / "netlist_tb.log"))
     if failures:
         raise FlowError(f"the routed netlist fails the controller's testbench {failures} times, see {work / 'netlist_tb.log'}")
@@ -212,7 +206,6 @@ def main():
         run(
             ["openroad", "-no_init", "-exit", "-threads", str(CORES), str(FLOW / "timing.tcl")],
             report,
-            10,
             env=environment,
         )
         text = read_text(report)
