@@ -42,6 +42,17 @@ class InputError(RuntimeError):
     pass
 
 
+def finite(word, complaint):
+    """A finite number, or InputError with the complaint."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise InputError(complaint) from None
+    if not math.isfinite(value):
+        raise InputError(complaint)
+    return value
+
+
 def read_figures(path, names):
     """The named figures of a bench's log, each printed once as 'name = number'."""
     if not path.is_file():
@@ -57,13 +68,7 @@ def read_figures(path, names):
         name, word = match.groups()
         if name in found:
             raise InputError(f"{path} gives {name} twice")
-        try:
-            value = float(word)
-        except ValueError:
-            raise InputError(f"{path} gives {name} as '{word}'") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path} gives {name} as {word}")
-        found[name] = value
+        found[name] = finite(word, f"{path} gives {name} as '{word}'")
     missing = [name for name in names if name not in found]
     if missing:
         reason = f" ({failures[0]})" if failures else ""
@@ -126,16 +131,7 @@ def read_table(path, columns):
         for number, row in enumerate(reader, start=2):
             if len(row) != len(columns):
                 raise InputError(f"{path} line {number} has {len(row)} fields, expected {len(columns)}")
-            values = []
-            for field in row:
-                try:
-                    value = float(field)
-                except ValueError:
-                    raise InputError(f"{path} line {number} holds '{field}'") from None
-                if not math.isfinite(value):
-                    raise InputError(f"{path} line {number} holds '{field}'")
-                values.append(value)
-            rows.append(values)
+            rows.append([finite(field, f"{path} line {number} holds '{field}'") for field in row])
     if len(rows) < 2:
         raise InputError(f"{path} holds fewer than two rows")
     return rows

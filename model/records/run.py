@@ -44,7 +44,8 @@ def simulate(bench, plusargs, folder, name):
     """Compile one record bench with the controller and the model, run it, and return its log."""
     image = folder / f"{name}.vvp"
     sources = [str(path) for path in SOURCES] + [str(RECORDS / f"{bench}.sv")]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + sources, capture_output=True, text=True)
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(RECORDS), "-o", str(image)] + sources,
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         raise RecordError(f"{bench} did not compile: {compiled.stderr.strip()}")
     run = subprocess.run(["vvp", "-n", str(image)] + [f"+{key}={value}" for key, value in plusargs.items()],

@@ -9,6 +9,7 @@ module transfer_tb;
   localparam real SWEEP_LOW_C = -40.0;
   localparam real SWEEP_HIGH_C = 170.0;
   localparam real EDGE_LOW_C = 60.0;
+  localparam real EDGE_HIGH_C = SWEEP_HIGH_C;
   localparam real COARSE_STEP_C = 0.5;
   localparam real FINE_STEP_C = 0.001;
 
@@ -51,75 +52,16 @@ module transfer_tb;
   real mirror_v = 0.0;
   real point_ns;
 
-  task automatic set_temperature(input real temperature);
+  task automatic set_temperature(input int which, input real temperature);
     temperature_c = temperature;
     #(point_ns);
   endtask
 
-  // The model's own trip, up from cold in coarse steps and again from the last cold point in fine steps
-  task automatic find_trip(output real edge_c, output bit found);
-    real temperature;
-    int index;
-    found = 1'b0;
-    edge_c = 0.0;
-    set_temperature(EDGE_LOW_C);
-    if (otp) return;
-    index = 0;
-    temperature = EDGE_LOW_C;
-    while (!otp && temperature < SWEEP_HIGH_C) begin
-      index++;
-      temperature = EDGE_LOW_C + index * COARSE_STEP_C;
-      set_temperature(temperature);
-    end
-    if (!otp) return;
-    set_temperature(EDGE_LOW_C);
-    temperature = EDGE_LOW_C + (index - 1) * COARSE_STEP_C;
-    set_temperature(temperature);
-    if (otp) return;
-    index = 0;
-    while (!otp && index <= 2 * COARSE_STEP_C / FINE_STEP_C) begin
-      index++;
-      set_temperature(temperature + index * FINE_STEP_C);
-    end
-    if (!otp) return;
-    edge_c = temperature + (index - 0.5) * FINE_STEP_C;
-    found = 1'b1;
-  endtask
-
-  // The model's own release, the same way down from hot
-  task automatic find_release(output real edge_c, output bit found);
-    real temperature;
-    int index;
-    found = 1'b0;
-    edge_c = 0.0;
-    set_temperature(SWEEP_HIGH_C);
-    if (!otp) return;
-    index = 0;
-    temperature = SWEEP_HIGH_C;
-    while (otp && temperature > EDGE_LOW_C) begin
-      index++;
-      temperature = SWEEP_HIGH_C - index * COARSE_STEP_C;
-      set_temperature(temperature);
-    end
-    if (otp) return;
-    set_temperature(SWEEP_HIGH_C);
-    temperature = SWEEP_HIGH_C - (index - 1) * COARSE_STEP_C;
-    set_temperature(temperature);
-    if (!otp) return;
-    index = 0;
-    while (otp && index <= 2 * COARSE_STEP_C / FINE_STEP_C) begin
-      index++;
-      set_temperature(temperature - index * FINE_STEP_C);
-    end
-    if (otp) return;
-    edge_c = temperature - (index - 0.5) * FINE_STEP_C;
-    found = 1'b1;
-  endtask
-
-  function automatic string edge_text(input real edge_c, input bit found);
-    if (!found) return "none";
-    return $sformatf("%0.4f", edge_c);
+  function automatic logic otp_of(input int which);
+    return otp;
   endfunction
+
+  `include "edges.svh"
 
   real supply;
   real trip_c;
@@ -150,7 +92,7 @@ module transfer_tb;
       vdd = 0.0;
       #(2.0 * PERIOD_NS);
       model.set_offsets(pair_v, mirror_v);
-      set_temperature(CAL_TEMPERATURE_C);
+      set_temperature(0, CAL_TEMPERATURE_C);
       vdd = supply;
       @(negedge clk);
       rst_n = 1'b1;
@@ -167,17 +109,17 @@ module transfer_tb;
 
       // Grid, from -40 C up to 170 C and back
       for (int index = 0; index <= grid_count; index++) begin
-        set_temperature(SWEEP_LOW_C + index * grid_step_c);
+        set_temperature(0, SWEEP_LOW_C + index * grid_step_c);
         $display("point: vdd %0.4f direction up temperature %0.4f otp %0d", supply, temperature_c, otp);
       end
       for (int index = grid_count; index >= 0; index--) begin
-        set_temperature(SWEEP_LOW_C + index * grid_step_c);
+        set_temperature(0, SWEEP_LOW_C + index * grid_step_c);
         $display("point: vdd %0.4f direction down temperature %0.4f otp %0d", supply, temperature_c, otp);
       end
 
       // The model's own edges at this code and supply
-      find_trip(trip_c, trip_found);
-      find_release(release_c, release_found);
+      find_edge(0, 1'b1, trip_c, trip_found);
+      find_edge(0, 1'b0, release_c, release_found);
       $display("edges: vdd %0.4f s %0d w %0d code %0d cal_fault %0d trip_c %s release_c %s",
                supply, s, w, trim, cal_fault,
                edge_text(trip_c, trip_found), edge_text(release_c, release_found));

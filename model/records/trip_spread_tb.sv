@@ -7,8 +7,8 @@ module trip_spread_tb;
   localparam int DONE_LIMIT_CYCLES = 200;
   localparam real CAL_TEMPERATURE_C = 27.0;
   localparam real VDD_V = 3.3;
-  localparam real LOW_C = 60.0;
-  localparam real HIGH_C = 200.0;
+  localparam real EDGE_LOW_C = 60.0;
+  localparam real EDGE_HIGH_C = 200.0;
   localparam real COARSE_STEP_C = 0.5;
   localparam real FINE_STEP_C = 0.005;
 
@@ -81,70 +81,7 @@ module trip_spread_tb;
     return (which == 0) ? otp : open_otp;
   endfunction
 
-  // Trip, up from cold in coarse steps and again from the last cold point in fine steps
-  task automatic find_trip(input int which, output real edge_c, output bit found);
-    real temperature;
-    int index;
-    found = 1'b0;
-    edge_c = 0.0;
-    set_temperature(which, LOW_C);
-    if (otp_of(which)) return;
-    index = 0;
-    temperature = LOW_C;
-    while (!otp_of(which) && temperature < HIGH_C) begin
-      index++;
-      temperature = LOW_C + index * COARSE_STEP_C;
-      set_temperature(which, temperature);
-    end
-    if (!otp_of(which)) return;
-    set_temperature(which, LOW_C);
-    temperature = LOW_C + (index - 1) * COARSE_STEP_C;
-    set_temperature(which, temperature);
-    if (otp_of(which)) return;
-    index = 0;
-    while (!otp_of(which) && index <= 2 * COARSE_STEP_C / FINE_STEP_C) begin
-      index++;
-      set_temperature(which, temperature + index * FINE_STEP_C);
-    end
-    if (!otp_of(which)) return;
-    edge_c = temperature + (index - 0.5) * FINE_STEP_C;
-    found = 1'b1;
-  endtask
-
-  // Release, down from hot in coarse steps and again from the last hot point in fine steps
-  task automatic find_release(input int which, output real edge_c, output bit found);
-    real temperature;
-    int index;
-    found = 1'b0;
-    edge_c = 0.0;
-    set_temperature(which, HIGH_C);
-    if (!otp_of(which)) return;
-    index = 0;
-    temperature = HIGH_C;
-    while (otp_of(which) && temperature > LOW_C) begin
-      index++;
-      temperature = HIGH_C - index * COARSE_STEP_C;
-      set_temperature(which, temperature);
-    end
-    if (otp_of(which)) return;
-    set_temperature(which, HIGH_C);
-    temperature = HIGH_C - (index - 1) * COARSE_STEP_C;
-    set_temperature(which, temperature);
-    if (!otp_of(which)) return;
-    index = 0;
-    while (otp_of(which) && index <= 2 * COARSE_STEP_C / FINE_STEP_C) begin
-      index++;
-      set_temperature(which, temperature - index * FINE_STEP_C);
-    end
-    if (otp_of(which)) return;
-    edge_c = temperature - (index - 0.5) * FINE_STEP_C;
-    found = 1'b1;
-  endtask
-
-  function automatic string edge_text(input real edge_c, input bit found);
-    if (!found) return "none";
-    return $sformatf("%0.4f", edge_c);
-  endfunction
+  `include "edges.svh"
 
   int random_seed;
   int timeouts = 0;
@@ -191,9 +128,9 @@ module trip_spread_tb;
       #(point_ns);
 
       // Calibrated trip and release, then the trip at code 16
-      find_trip(0, trip_c, trip_found);
-      find_release(0, release_c, release_found);
-      find_trip(1, open_trip_c, open_found);
+      find_edge(0, 1'b1, trip_c, trip_found);
+      find_edge(0, 1'b0, release_c, release_found);
+      find_edge(1, 1'b1, open_trip_c, open_found);
 
       $display("die %0d: pair_mv %0.4f mirror_mv %0.4f s %0d w %0d code %0d cal_fault %0d trip_c %s release_c %s open_trip_c %s",
                die, 1000.0 * pair_v, 1000.0 * mirror_v, s, w, trim, cal_fault,
