@@ -141,8 +141,8 @@ The first cut (n4 = n1 = 8, schematic) was reviewed against the specification's 
    * - C6
      - The base-current replica's loop has two slow poles, and its stability was argued but not shown.
      - medium
-     - None needed, the margin holds.
-     - Row replica_phase_margin at every corner (bench replica_loop, at least 45 deg). 90.2 deg at 1.42 kHz at typical on the extracted core.
+     - None needed on the follower's path, where the margin holds.
+     - Row replica_phase_margin at every corner (bench replica_loop, at least 45 deg). It breaks the follower's path alone, at its source, and leaves the bypass capacitor xcm's path closed. It gives 90.2 deg at 1.42 kHz at typical on the extracted core. xcm's path is not measured.
    * - C7
      - The closed-loop sweep ran at typical only.
      - medium

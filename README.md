@@ -39,7 +39,7 @@ The figures below come from the whole CI run of commit 68f1a3d (`.ci/run` on a c
 | The same with mismatch, seeds 1 to 5 | 0 | 0 in each, codes 11 to 19 | | | startup |
 | PTAT loop phase margin | at least 45 deg | 106.1 | 114.0 | 101.4 | core_loop |
 | PTAT core within 1 % of final after a 10 us supply ramp | at most 100 us | 34.7 | 44.2 | 27.8 | core_startup |
-| Replica loop phase margin | at least 45 deg | 90.2 | 90.2 | 90.5 | replica_loop |
+| Base-current replica loop phase margin, follower path alone (broken at the follower's source, with the bypass capacitor's path left closed) | at least 45 deg | 90.2 | 90.2 | 90.5 | replica_loop |
 | Start-up at 160 C with 40 more junctions on Q4's or Q3's collector | at most 100 us | 28.5 to 36.1 over both sides and all three corners | | | core_leakage |
 | Core current at 160 C with 40 more junctions on Q4's collector | within 10 % | -2.7 to -4.6 over the three corners | | | core_leakage |
 | Comparator decision a quarter step past balance | at most 55 us | 3.57 | 17.40 | 1.40 | settle |

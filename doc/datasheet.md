@@ -34,7 +34,7 @@ The IP is two parts, the analog macro tomtrip (circuits/tomtrip.spice) and the c
 | vss | both | supply | 0 V | Ground |
 | otp | tomtrip | output | vdd_logic | Over-temperature, high when hot and from power-up until calibration is done |
 | clk | tomtrip_cal | input | vdd_logic | Controller clock, 50 kHz |
-| rst_n | tomtrip_cal | input | vdd_logic | Controller reset, active low, released once both rails are up |
+| rst_n | tomtrip_cal | input | vdd_logic | Controller reset, active low. Hold it low while vdd is below 3.0 V, and release it once both rails are up |
 | done | tomtrip_cal | output | vdd_logic | Calibration done |
 | cal_fault | tomtrip_cal | output | vdd_logic | A search ended on a rail, and code 16 was applied |
 | s[4:0], w[4:0] | tomtrip_cal | output | vdd_logic | Straight and swapped search results, for test |
@@ -62,7 +62,7 @@ The two parts are joined by these nets, all on the 1.2 V rail.
 
 ## Power-up
 
-After reset release the controller waits 8 cycles for the core, searches for 25 cycles with the mirror straight, settles for 2, searches for 25 with it swapped and settles the applied code for 4. OTP stays high until done rises, 64 cycles (1.28 ms) after reset release, and then follows the comparator. A die powered up between release and trip comes up with OTP low, and one powered up above trip with OTP high.
+After reset release the controller waits 8 cycles for the core, searches for 25 cycles with the mirror straight, settles for 2, searches for 25 with it swapped and settles the applied code for 4. OTP stays high until done rises, 64 cycles (1.28 ms) after reset release, and then follows the comparator. A die powered up between release and trip comes up with OTP low, and one powered up above trip with OTP high. OTP follows the comparator only while vdd is within its range, so with rst_n high OTP is not valid while vdd is below 3.0 V. While rst_n is low, hold keeps OTP high from vdd_logic alone, and each release calibrates again.
 
 ![Power-up sequence at typical](power_up.png)
 
@@ -89,7 +89,7 @@ Min and max are taken over the three sign-off corners and the supply range, or o
 | Comparator decision a quarter trim step past balance | Three corners | 1.40 | 3.57 | 17.40 | us | Extracted, settle bench |
 | Fold-back, where the collapsing core lets OTP fall | Three corners | 187.5 | 192.5 | 192.5 | C | Extracted, transfer bench |
 | PTAT loop phase margin | Three corners | 101.4 | 106.1 | 114.0 | deg | Extracted, core_loop bench |
-| Base-current replica loop phase margin | Three corners | 90.2 | 90.2 | 90.5 | deg | Extracted, replica_loop bench |
+| Base-current replica loop phase margin, follower path alone (broken at the follower's source, with the bypass capacitor's path left closed) | Three corners | 90.2 | 90.2 | 90.5 | deg | Extracted, replica_loop bench |
 | PTAT core within 1 % of final after a 10 us ramp | Three corners | 27.8 | 34.7 | 44.2 | us | Extracted, core_startup bench |
 | Model trip less transistor trip | Each corner at its own supply | 0.03 | 0.09 | 0.09 | C | Model against extracted, model bench |
 | Controller setup slack, routed | Slow and fast Liberty, 5 % derate | 15998.69 | | | ns | Routed layout, flow bench |
