@@ -3,6 +3,9 @@
 * Core alone
 xcore vdd vss tap inp a mid c1 c2 c3 c4 g da db pg s1 s2 s3 core
 
+* KLU, because Sparse took 13 times as long on the extracted core's sweep, with the same balance
+.option klu
+
 * Supply
 vdd vdd 0 {vdd}
 vss vss 0 0
