@@ -12,6 +12,8 @@ RETRIES = ((0.0, GMIN_DEFAULT), (0.0, 1e-13), (1e-3, 1e-14), (-1e-3, 1e-13))
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 MISMATCH_LIBRARY = re.compile(r"^\.lib\s+\S+\s+\S+_mismatch\s*$", re.IGNORECASE | re.MULTILINE)
 HBT = "npn13g2"
+# Commands that KLU may fail where Sparse converges
+ANALYSES = ("op", "dc")
 
 
 class SpiceError(RuntimeError):
@@ -138,7 +140,7 @@ def spiceinit():
 class Session:
     """Loads a deck once, then runs operating points and reads node voltages."""
 
-    def __init__(self, deck_lines, log_path=None):
+    def __init__(self, deck_lines, log_path=None, klu=False):
         self.log = open(log_path, "w", buffering=1) if log_path else None
         self.errors = []
         self.library = ctypes.CDLL(_library_path())
@@ -150,8 +152,19 @@ class Session:
         self.command("set num_threads=1")
         for path in kit_osdi_paths():
             self.command(f"osdi {path}")
-        lines = [line.encode() for line in deck_lines] + [b".end", None]
+        self.deck_lines = list(deck_lines)
+        self.sources = {}
+        self.options = {}
+        self.load()
+        self.klu = False
+        if klu:
+            self.send("option klu")
+            self.klu = True
+
+    def load(self):
+        lines = [line.encode() for line in self.deck_lines] + [b".end", None]
         array = (ctypes.c_char_p * len(lines))(*lines)
+        self.errors.clear()
         if self.library.ngSpice_Circ(array) != 0 or self.errors:
             raise SpiceError("deck did not load: " + "; ".join(self.errors[-5:]))
 
@@ -169,6 +182,38 @@ class Session:
         return 0
 
     def command(self, text):
+        try:
+            self.send(text)
+        except SpiceError:
+            if not (self.klu and text.split()[0].lower() in ANALYSES):
+                raise
+            self.use_sparse()
+            self.send(text)
+        self.remember(text)
+
+    def use_sparse(self):
+        """The deck again with Sparse, and the sources and options set so far.
+
+        KLU fails now and then where Sparse converges, and the failed circuit then fails at later
+        points with either solver. The rest of the session keeps Sparse.
+        """
+        self.klu = False
+        self.send("remcirc")
+        self.load()
+        self.send("option sparse")
+        for setting in list(self.options.values()) + list(self.sources.values()):
+            self.send(setting)
+
+    def remember(self, text):
+        """Source values and options, which a reloaded deck takes again."""
+        words = text.split()
+        if words[0].lower() == "alter":
+            self.sources[words[1].lower()] = text
+        elif words[0].lower() == "option":
+            for word in words[1:]:
+                self.options[word.split("=")[0].lower()] = f"option {word}"
+
+    def send(self, text):
         self.errors.clear()
         if self.library.ngSpice_Command(text.encode()) != 0:
             raise SpiceError(f"ngspice refused '{text}'")

@@ -81,7 +81,7 @@ Final arrays, corners and the drawn core
      - Each decision is a fresh operating point, as before.
    * - KLU failed the fresh operating point at -40 C.
      - Not traced. Sparse converges at the same point.
-     - KLU only in transients that start from a dead circuit. Operating points and sweeps use Sparse.
+     - KLU only in transients that start from a dead circuit, at first. On the lumped netlist the held benches now start with KLU and load the deck again with Sparse where it fails (the entry on the release sweep at 121 C).
    * - The held comparator benches vtr and trim_step took over 20 minutes and failed fresh operating points near balance.
      - Near balance gmin stepping fails at isolated points, and each refining level starts afresh.
      - They run outside the sign-off, from benches/design.toml. The trip bench measures the trim through calibration.
@@ -99,7 +99,7 @@ Final arrays, corners and the drawn core
      - An uncalibrated edge past the window is projected from the first stage's output at the window's last two points, and the bench prints that it did so. The calibrated trip of that seed is 142.4 C.
    * - With KLU, knob sweeps at slow_cold and fast_hot failed at the comparator's flip and then at their first point, with singular pivots at the replica's base node.
      - Not traced further. Sparse with the 1 Tohm shunt does not meet these pivots.
-     - The held trip bench uses Sparse with the shunt, a third slower than KLU.
+     - The held trip bench used Sparse with the shunt, a third slower than KLU. On the lumped netlist KLU passes these sweeps but for one seed, where Sparse takes over (the entry on the release sweep at 121 C).
    * - At slow_cold and fast_hot Newton could not follow the comparator's jump within a knob sweep, and every fallback failed there.
      - At the sign-off's reltol of 1e-4 the jump through the high-gain stages never met the tolerance within the sweep's iteration limit, and the fallback is a fresh operating point at the balance, the worst place for one.
      - The knob sweeps run at reltol 1e-3, ngspice's default, which moves no flip by a step of the knob. The sign-off's 1e-4 holds everywhere else.
@@ -163,3 +163,6 @@ Model, flow and faults
    * - In the whole CI run the startup_no_cascode_kick fault's build stopped in the layout script with a missing file, /tmp/via_stack_code_pre.py.
      - The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and removes them. With a second fault that rebuilds the layout, two builds ran at once and one removed the other's file.
      - The layout script loads the library with a temporary folder of its own. Three layout runs at once then gave the same layout.
+   * - With KLU in the held benches, trip_sigma seed 2 failed its release sweep at 121 C, and every later sweep then failed at its first point, with Sparse as well.
+     - Not traced. The failed KLU analysis left the loaded circuit failing, with singular pivots at the replica's base node br.
+     - The session loads the deck again with Sparse, sets the sources and options it had and runs the analysis again, and keeps Sparse for the rest of the run (benches/spice.py). Seed 2 then gives the figures of the Sparse run.
