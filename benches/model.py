@@ -94,16 +94,18 @@ class ModelBench(trip.TripBench):
     def __init__(self, environment):
         super().__init__(environment, held=True, tap_knob=True)
 
-    def threshold(self, code, swapped, calibrating, temperature, guess):
-        """Comparator input at the flip, with the knob before the input it reads, near a guess in volts."""
+    def threshold(self, code, swapped, calibrating, temperature, guess, node_voltage):
+        """Comparator input at the flip, with the knob before the input it reads, near a guess in volts.
+
+        node_voltage is that input's node at the same temperature from the block run's operating
+        points, and places the first sweep.
+        """
         knob = "v.xdut.vknob_tap" if calibrating else "v.xdut.vknob"
-        node = "xdut.tap" if calibrating else "xdut.a"
         self.set_controls(code, swapped, cal=calibrating, hold=calibrating)
         self.set_ladder(True)
         self.session.set_source("v.xdut.vknob", 0)
         self.session.set_source("v.xdut.vknob_tap", 0)
-        self.session.operating_point(temperature)
-        centre = guess - self.session.voltage(node)
+        centre = guess - node_voltage
         for span, step in ((COARSE_RANGE_V, COARSE_STEP_V), (FINE_RANGE_V, FINE_STEP_V)):
             flip, node_at_flip = self.sweep(knob, centre - span, centre + span, step, temperature)
             centre = flip - node_at_flip
@@ -137,21 +139,23 @@ class ModelBench(trip.TripBench):
             self.session.command(f"option gmin={spice.GMIN_DEFAULT} reltol={self.reltol}")
         raise spice.SpiceError(f"threshold sweep of {knob} at {temperature} C failed: {failure}")
 
-    def node_voltages(self, temperature):
-        """Node A with R5 shorted and open, and the tap, from operating points in operation at code 16."""
+    def node_voltages(self, temperature, opened=True):
+        """Node A with R5 shorted and, where asked, open, and the tap, from operating points in operation at code 16."""
         self.set_controls(calibration.CODE_CENTRE, False, cal=False, hold=False)
         self.set_ladder(True)
         self.session.operating_point(temperature)
         closed, tap = self.session.voltage("xdut.a"), self.session.voltage("xdut.tap")
+        if not opened:
+            return closed, None, tap
         self.set_ladder(False)
         self.session.operating_point(temperature)
         return closed, self.session.voltage("xdut.a"), tap
 
-    def block_run(self, temperature):
-        closed, opened, tap = self.node_voltages(temperature)
-        straight = self.threshold(16, False, False, temperature, tap)
-        swapped = self.threshold(16, True, False, temperature, straight)
-        above = self.threshold(24, False, False, temperature, straight + 0.03)
+    def block_run(self, temperature, opened):
+        closed, opened, tap = self.node_voltages(temperature, opened)
+        straight = self.threshold(16, False, False, temperature, tap, closed)
+        swapped = self.threshold(16, True, False, temperature, straight, closed)
+        above = self.threshold(24, False, False, temperature, straight + 0.03, closed)
         step = (above - straight) / (STEP_CODES[1] - STEP_CODES[0])
         return {
             "a": closed,
@@ -170,11 +174,12 @@ class ModelBench(trip.TripBench):
         temperatures = sorted(set((corner,) + BLOCK_TEMPERATURES_C))
         if len(temperatures) != 3:
             raise ValueError(f"block-run temperatures {temperatures} are not three")
-        runs = {temperature: self.block_run(temperature) for temperature in temperatures}
+        # Node A with R5 open only where the hysteresis ratio is taken
+        runs = {temperature: self.block_run(temperature, temperature in BLOCK_TEMPERATURES_C) for temperature in temperatures}
 
         # Quarter step while calibrating, at the corner's temperature
         own = runs[corner]
-        calibrating = self.threshold(16, False, True, corner, own["straight"])
+        calibrating = self.threshold(16, False, True, corner, own["straight"], own["tap"])
         quarter = (own["straight"] - calibrating) / own["step"]
 
         # Trim weights
@@ -183,7 +188,7 @@ class ModelBench(trip.TripBench):
         for code in TRIM_CODES:
             if code not in thresholds:
                 thresholds[code] = self.threshold(code, False, False, TRIM_TEMPERATURE_C,
-                                                  hot["straight"] + (code - 16) * hot["step"])
+                                                  hot["straight"] + (code - 16) * hot["step"], hot["a"])
         weights, compression = trim_weights(thresholds, hot["step"])
 
         # Supply coefficient of the threshold less node A
@@ -191,8 +196,8 @@ class ModelBench(trip.TripBench):
         vdd = self.vdd
         self.set_supply(other)
         try:
-            closed_other = self.node_voltages(TRIM_TEMPERATURE_C)[0]
-            straight_other = self.threshold(16, False, False, TRIM_TEMPERATURE_C, hot["straight"])
+            closed_other = self.node_voltages(TRIM_TEMPERATURE_C, opened=False)[0]
+            straight_other = self.threshold(16, False, False, TRIM_TEMPERATURE_C, hot["straight"], closed_other)
         finally:
             self.set_supply(vdd)
         supply = ((straight_other - closed_other) - (hot["straight"] - hot["a"])) / (other - vdd)
