@@ -359,22 +359,22 @@ class TripBench:
         raise calibration.SearchError(f"no edge found near {guess:.2f} C")
 
 
-def measure(bench):
+def measure(bench, uncalibrated):
+    """Calibrated trip and release, and with uncalibrated the trip at the centre code.
+
+    The trip before calibration has a spread to show only under mismatch, so runs without it skip
+    that edge.
+    """
     straight, swapped, code, fault = bench.calibrate()
     trip = bench.edge(code, ladder_closed=True, guess=EDGE_GUESS["trip"])
     release = bench.edge(code, ladder_closed=False, guess=EDGE_GUESS["release"])
-    uncalibrated = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=uncalibrated_guess(trip, code), extrapolate=True)
-    return {
-        "trip_c": trip,
-        "release_c": release,
-        "hysteresis_c": trip - release,
-        "trip_uncalibrated_c": uncalibrated,
-        "trip_uncalibrated_projected": int(bench.projected),
-        "code_straight": straight,
-        "code_swapped": swapped,
-        "code": code,
-        "cal_fault": int(fault),
-    }
+    figures = {"trip_c": trip, "release_c": release, "hysteresis_c": trip - release}
+    if uncalibrated:
+        guess = uncalibrated_guess(trip, code)
+        figures["trip_uncalibrated_c"] = bench.edge(calibration.CODE_CENTRE, ladder_closed=True, guess=guess, extrapolate=True)
+        figures["trip_uncalibrated_projected"] = int(bench.projected)
+    figures.update(code_straight=straight, code_swapped=swapped, code=code, cal_fault=int(fault))
+    return figures
 
 
 def calibration_temperatures(bench, temperatures):
@@ -417,7 +417,8 @@ def main(arguments=None):
             labels = {f"{'minus_' if value < 0 else ''}{abs(value):g}".replace(".", "p"): value for value in options.calibrate_at}
             report(calibration_temperatures(bench, labels))
         else:
-            report(measure(bench))
+            mismatch = spice.draws_mismatch(Path(environment["SIGNOFF_HEADER"]).read_text())
+            report(measure(bench, uncalibrated=mismatch))
         print(f"sweeps {bench.sweeps}")
     except (spice.SpiceError, calibration.SearchError, KeyError, ValueError, OSError) as error:
         print(f"trip bench failed: {error}", file=sys.stderr)

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 import calibration  # noqa: E402
-from trip import TripBench, aborted_flip, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge, uncalibrated_guess  # noqa: E402
+from trip import TripBench, aborted_flip, measure, check_slope, deck_reltol, edge_temperature, held_top_level, knob_flip, projected_edge, uncalibrated_guess  # noqa: E402
 
 
 class HeldTopLevelTest(unittest.TestCase):
@@ -236,6 +236,42 @@ class BracketTest(unittest.TestCase):
         self.assertTrue(bench.projected)
         with self.assertRaises(calibration.SearchError):
             fake_bench(self.sweep(20, margins), [(float("inf"), float("inf"))]).edge(16, True, 140.0)
+
+
+class EdgesBench:
+    """Calibrates to a fixed code and gives each edge from its code and ladder state."""
+
+    projected = False
+
+    def __init__(self, code):
+        self.code = code
+        self.edges = []
+
+    def calibrate(self):
+        return self.code + 1, 33 - self.code, self.code, False
+
+    def edge(self, code, ladder_closed, guess, extrapolate=False):
+        self.edges.append((code, ladder_closed, extrapolate))
+        return {(12, True): 141.5, (12, False): 120.25, (16, True): 148.0}[(code, ladder_closed)]
+
+
+class MeasureTest(unittest.TestCase):
+    def test_calibrated_edges_without_mismatch(self):
+        bench = EdgesBench(12)
+        figures = measure(bench, uncalibrated=False)
+        self.assertEqual(figures["trip_c"], 141.5)
+        self.assertEqual(figures["release_c"], 120.25)
+        self.assertEqual(figures["hysteresis_c"], 21.25)
+        self.assertNotIn("trip_uncalibrated_c", figures)
+        self.assertEqual(bench.edges, [(12, True, False), (12, False, False)])
+        self.assertEqual((figures["code"], figures["code_straight"], figures["code_swapped"]), (12, 13, 21))
+
+    def test_centre_code_edge_under_mismatch(self):
+        bench = EdgesBench(12)
+        figures = measure(bench, uncalibrated=True)
+        self.assertEqual(figures["trip_uncalibrated_c"], 148.0)
+        self.assertEqual(figures["trip_uncalibrated_projected"], 0)
+        self.assertEqual(bench.edges[-1], (16, True, True))
 
 
 if __name__ == "__main__":
