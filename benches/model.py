@@ -139,20 +139,20 @@ class ModelBench(trip.TripBench):
             self.session.command(f"option gmin={spice.GMIN_DEFAULT} reltol={self.reltol}")
         raise spice.SpiceError(f"threshold sweep of {knob} at {temperature} C failed: {failure}")
 
-    def node_voltages(self, temperature, opened=True):
-        """Node A with R5 shorted and, where asked, open, and the tap, from operating points in operation at code 16."""
+    def node_voltages(self, temperature, with_open=True):
+        """Node A with R5 shorted and, with with_open, open, and the tap, from operating points in operation at code 16."""
         self.set_controls(calibration.CODE_CENTRE, False, cal=False, hold=False)
         self.set_ladder(True)
         self.session.operating_point(temperature)
         closed, tap = self.session.voltage("xdut.a"), self.session.voltage("xdut.tap")
-        if not opened:
+        if not with_open:
             return closed, None, tap
         self.set_ladder(False)
         self.session.operating_point(temperature)
         return closed, self.session.voltage("xdut.a"), tap
 
-    def block_run(self, temperature, opened):
-        closed, opened, tap = self.node_voltages(temperature, opened)
+    def block_run(self, temperature, with_open):
+        closed, opened, tap = self.node_voltages(temperature, with_open)
         straight = self.threshold(16, False, False, temperature, tap, closed)
         swapped = self.threshold(16, True, False, temperature, straight, closed)
         above = self.threshold(24, False, False, temperature, straight + 0.03, closed)
@@ -196,7 +196,7 @@ class ModelBench(trip.TripBench):
         vdd = self.vdd
         self.set_supply(other)
         try:
-            closed_other = self.node_voltages(TRIM_TEMPERATURE_C, opened=False)[0]
+            closed_other = self.node_voltages(TRIM_TEMPERATURE_C, with_open=False)[0]
             straight_other = self.threshold(16, False, False, TRIM_TEMPERATURE_C, hot["straight"], closed_other)
         finally:
             self.set_supply(vdd)
