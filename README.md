@@ -57,7 +57,7 @@ The core passes the kit's DRC and matches its schematic in LVS (signoff/tomtrip_
 | Fault | What it plants | Caught by |
 |---|---|---|
 | startup_no_cascode_kick | The start-up kick pulls only the mirror gate, and the cascodes stay off | core_startup |
-| ladder_short_r5 | R5 drawn with two segments instead of three, which lowers the model's hysteresis ratio | hysteresis |
+| ladder_short_r5 | R5 drawn with two segments instead of three, which lowers the model's hysteresis ratio | hysteresis_typical, the hysteresis row's limits on the trip run at typical and 3.3 V |
 | logic_swapped_keep | The swapped search keeps a trial bit on hot, as the straight one does | logic_bench |
 | untied_rings | The npn units' substrate rings lose their contacts | LVS and layout/rules.py (signoff/tomtrip_core.toml) |
 
