@@ -23,7 +23,7 @@ A small SystemVerilog controller calibrates the comparator at every power-up. It
 
 ## Results
 
-The figures below come from the whole CI run of commit 68f1a3d (`.ci/run` on a clean clone, 8 cores), on the extracted core with the schematics of the other cells. Every row of that run was met, and its fault check then failed on a race between two fault builds, which later commits mend (doc/failures.rst). The whole CI run of commit ad22094, where the held benches run KLU, gives the same figures line for line but the model's agreement at slow_cold, +0.06 C. doc/datasheet.md gives the figures as a datasheet, with plots, the areas and the model's parameters. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. The benches lump the drawn arrays' identical parallel units into one instance each, and under mismatch only the switched-off units (benches/spice.py, doc/failures.rst).
+The figures below come from the whole CI run of commit 68f1a3d (`.ci/run` on a clean clone, 8 cores), on the extracted core with the schematics of the other cells. Every row of that run was met, and its fault check then failed on a race between two fault builds, which later commits mend (doc/failures.rst). The whole CI runs of commits ad22094 and c5966ec, where the held benches run KLU, give the same figures line for line but the model's agreement at slow_cold, +0.06 C. doc/datasheet.md gives the figures as a datasheet, with plots, the areas and the model's parameters. The corners are typical, slow_cold (ss, 3.0 V, -40 C, worst-case resistors, capacitors and HBTs) and fast_hot (ff, 3.6 V, 160 C, best cases), and the sigma rows take 30 mismatch seeds at typical. The benches lump the drawn arrays' identical parallel units into one instance each, and under mismatch only the switched-off units (benches/spice.py, doc/failures.rst).
 
 | Row | Limit | typical | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -147,7 +147,7 @@ A search that ends at code 0 or 31 is not trusted. The controller then applies c
 
 The whole specification is built. The final arrays are in place (n4 = 48, n1 = 16, matched PMOS legs with rppd degeneration in the core), and the core is drawn, passes DRC and LVS in signoff/tomtrip_core.toml, and every bench of signoff/tomtrip.toml simulates its extracted netlist. The real-number model agrees with the transistors within 0.09 C at every corner, the controller's bench runs around it, and the controller goes through the stock OpenROAD flow with no violation and positive slack. Every row of the specification is met at typical, slow_cold and fast_hot in CI, all four planted faults are caught, and signoff/pending is empty. Trip sigma after calibration is 1.03 C over seeds 1 to 30, and a second draw of 30 seeds (`signoff sim signoff/tomtrip.toml trip --samples 30 --seed 2`) gives 1.18 C. The datasheet, doc/datasheet.md, states each figure with its source and run, and the areas.
 
-The whole CI run of commit ad22094 passed on a clean clone (SIGNOFF PASS for tomtrip and tomtrip_core) in 23.7 minutes on 8 cores and 126 CPU-minutes (user and sys), within the aims of 30 minutes and 180 CPU-minutes. The run of 878a178 took 45.0 minutes and 247 CPU-minutes. Between the two, the loop-gain and core-balance decks and the held benches took KLU, and the model bench 18 fewer operating points a corner. The benches that no change touched (settle, core_leakage, core_startup, flow) ran 1.2 to 1.5 times faster in the second run, so part of the difference is the machine. A later commit lets the trip bench find the edge at the centre code only under mismatch.
+The whole CI run of commit c5966ec passed on a clean clone (SIGNOFF PASS for tomtrip and tomtrip_core) in 25.4 minutes on 8 cores and 159 CPU-minutes (user and sys), within the aims of 30 minutes and 180 CPU-minutes. The run of 878a178 took 45.0 minutes and 247 CPU-minutes. Between the two, the loop-gain and core-balance decks and the held benches took KLU, the model bench takes 18 fewer operating points a corner, the trip bench finds the edge at the centre code only under mismatch, and the R5 fault is judged on one trip run instead of nine. The machine's speed varies between runs: the benches that no change touched (settle, core_leakage, core_startup, flow) ran 1.1 to 1.6 times faster in the run of ad22094, which took 23.7 minutes and 126 CPU-minutes, than in the runs of 878a178 and c5966ec.
 
 Known gaps, each with its record:
 
